@@ -1,0 +1,92 @@
+# ==============================================================================
+# ngspice.py : batch ngspice runs for the command benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(" + NUMBER + r")\s*$")
+
+# Lines that void a run. ngspice prints "Error" for syntax and solver faults and
+# still exits 0 in batch mode, so the log is read as well as the exit code.
+FATAL = re.compile(r"^(Error|ERROR)\b|timestep too small|singular matrix|"
+                   r"could not find a valid modelname|no such vector", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Environment from signoff
+# ------------------------------------------------------------------------------
+
+def signoff_env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def header_and_netlist():
+    """The corner header and the cell netlist that signoff wrote for this run."""
+    header = Path(signoff_env("SIGNOFF_HEADER"))
+    netlist = Path(signoff_env("SIGNOFF_NETLIST"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing {path}")
+    return header.read_text(), netlist.read_text()
+
+
+def run_dir():
+    path = Path(signoff_env("SIGNOFF_DIR"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# One batch run
+# ------------------------------------------------------------------------------
+
+def run(deck, name, workdir=None, timeout=1800, allowed=()):
+    """Write DECK as NAME.sp, run ngspice in batch mode and return its log.
+
+    Raises SimulationError on a non-zero exit, a time-out or a fatal line in
+    the log. ALLOWED lists regular expressions of log lines that a search
+    expects (a measure that finds nothing, for example)."""
+    workdir = Path(workdir) if workdir else run_dir()
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    for match in FATAL.finditer(log):
+        line = log[match.start():log.find("\n", match.start())]
+        if not any(re.search(pattern, line) for pattern in allowed):
+            raise SimulationError(f"{name}: '{line.strip()}' in {log_path}")
+    return log
+
+
+def figures(log, names=None):
+    """The 'name = number' lines of a log, as a dict (the last value wins)."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if names is not None:
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SimulationError(f"log has no value for {', '.join(missing)}")
+        return {name: found[name] for name in names}
+    return found
