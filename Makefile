@@ -14,7 +14,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/schematic/%.spice)
 
 .PHONY: all netlists test signoff clean
-all: netlists
+all: netlists cosim
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -41,11 +41,20 @@ include $(wildcard mk/*.mk)
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: check pending
 test:
 	$(PYTHON) -m pytest -q tests
 
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+check: test pending signoff
 
 clean:
 	rm -rf build

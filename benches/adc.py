@@ -1,0 +1,248 @@
+# ==============================================================================
+# adc.py : six trimmed DC levels through the whole ADC
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from alder import adc, bench, ngspice, trim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "build" / "cosim" / "alder_sar_cosim.so"
+LEVELS = ("spice/alder_dac_side.spice",
+          "spice/alder_comparator.spice", "spice/alder_adc.spice")
+
+RESET_LOW = (5e-9, 60e-9)
+FIRST_EDGE = 0.5 * bench.PERIOD
+SETTLED_RAIL = 0.1
+
+# SAMPLE falls at the third rising edge after RST_N is released.
+FIRST_SAMPLE_EDGE = 2
+
+CONVERSIONS = 1 + len(bench.LEVEL_CODES)
+
+
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+
+def edge_time(edge):
+    return FIRST_EDGE + edge * bench.PERIOD
+
+
+def sample_edge(conversion):
+    return FIRST_SAMPLE_EDGE + bench.CYCLES_PER_SAMPLE * conversion
+
+
+def input_schedule(vref):
+    """PWL points of VINP and VINN. Conversion 0 converts zero input; each
+    level is applied where tracking of its conversion starts."""
+    levels = [0.0] + [adc.level_for_code(code, vref) for code in bench.LEVEL_CODES]
+    points_p, points_n = [(0.0, bench.INPUT_CM)], [(0.0, bench.INPUT_CM)]
+    for conversion in range(1, CONVERSIONS):
+        start = edge_time(sample_edge(conversion) - 3) + 2e-9
+        previous, level = levels[conversion - 1], levels[conversion]
+        for time, vd in ((start, previous), (start + bench.EDGE_TIME, level)):
+            points_p.append((time, bench.INPUT_CM + vd / 2))
+            points_n.append((time, bench.INPUT_CM - vd / 2))
+    return levels, points_p, points_n
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+TRACES = (["clk", "rst_n", "sample_l", "comp_l", "eoc_o", "vref"]
+          + [f"dout{bit}_o" for bit in range(9, -1, -1)])
+
+
+def deck(header, netlist, vdd, vref, code, stop):
+    _, points_p, points_n = input_schedule(vref)
+    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    trim_sources = "\n".join(f"VT{bit} t{bit} 0 {vdd * level:.4f}"
+                             for bit, level in zip(range(4, -1, -1), bits))
+    includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    half = bench.PERIOD / 2 - bench.EDGE_TIME
+    saves = " ".join(f"v({trace})" for trace in TRACES)
+    written = " ".join(f"v({trace})" for trace in TRACES)
+    return f"""* ALDER whole ADC, six DC levels
+{header}
+{netlist}
+{includes}
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+
+VDD   vdd 0 {vdd}
+VREFS vref_source 0 {vref}
+RREF  vref_source vref {bench.VREF_OHMS}
+CREF  vref 0 {bench.VREF_DECOUPLING}
+VCMS  vcm_source 0 {bench.VCM}
+RVCM  vcm_source vcm {bench.VCM_OHMS}
+CVCM  vcm 0 {bench.VCM_DECOUPLING}
+
+* ------------------------------------------------------------------------------
+* Input, clock and reset
+* ------------------------------------------------------------------------------
+
+VINPS vinp_source 0 {pwl(points_p)}
+RINP  vinp_source vinp {bench.INPUT_OHMS}
+VINNS vinn_source 0 {pwl(points_n)}
+RINN  vinn_source vinn {bench.INPUT_OHMS}
+VCLKS clk_source 0 PULSE(0 {vdd} {FIRST_EDGE - bench.EDGE_TIME / 2:.4e} {bench.EDGE_TIME} {bench.EDGE_TIME} {half:.6e} {bench.PERIOD:.6e})
+RCLK  clk_source clk {bench.LOGIC_OHMS}
+VRSTS rst_source 0 PWL(0 {vdd} {RESET_LOW[0]} {vdd} {RESET_LOW[0] + bench.EDGE_TIME} 0 {RESET_LOW[1]} 0 {RESET_LOW[1] + bench.EDGE_TIME} {vdd})
+RRST  rst_source rst_n {bench.LOGIC_OHMS}
+{trim_sources}
+
+* ------------------------------------------------------------------------------
+* ADC
+* ------------------------------------------------------------------------------
+
+XADC vinp vinn vref vcm clk sample_l
++ b9_l b8_l b7_l b6_l b5_l b4_l b3_l b2_l b1_l b0_l
++ t4 t3 t2 t1 t0 comp_l vdd 0 alder_adc
+
+* ------------------------------------------------------------------------------
+* Register, co-simulated
+* ------------------------------------------------------------------------------
+
+AIN [clk rst_n comp_l] [clk_d rst_d comp_d] logic_in
+.model logic_in adc_bridge in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=1p fall_delay=1p
+ASAR [clk_d rst_d comp_d] [sample_d eoc_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
++ dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] register
+.model register d_cosim simulation="{LIBRARY}" delay=200p
+AOUT [sample_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d] [sample_l
++ b9_l b8_l b7_l b6_l b5_l b4_l b3_l b2_l b1_l b0_l] logic_out
+AOBS [eoc_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
++ [eoc_o dout9_o dout8_o dout7_o dout6_o dout5_o dout4_o dout3_o dout2_o dout1_o dout0_o] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+.save {saves} vdd#branch vrefs#branch
+.tran 1n {stop:.6e}
+
+.control
+run
+let charge_vdd = integ(-vdd#branch)
+let charge_vref = integ(-vrefs#branch)
+linearize {written} charge_vdd charge_vref
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata adc.dat {written} charge_vdd charge_vref
+echo "adc: transient done"
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    if not path.is_file():
+        raise ngspice.SimulationError(f"missing {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ngspice.SimulationError(f"{path} is not a table of {len(names)} columns")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def evaluate(table, vdd, vref):
+    time = table["time"]
+    levels, _, _ = input_schedule(vref)
+
+    # Sampling instants as scheduled
+    falls = adc.crossings(time, table["v(sample_l)"], vdd / 2, rising=False)
+    expected = np.array([edge_time(sample_edge(k)) for k in range(CONVERSIONS)])
+    if falls.size < CONVERSIONS or np.any(np.abs(falls[:CONVERSIONS] - expected) > 5e-9):
+        raise ngspice.SimulationError(
+            f"SAMPLE fell at {np.round(falls * 1e9, 1)} ns, expected {np.round(expected * 1e9, 1)} ns")
+
+    # Codes
+    dout = [table[f"v(dout{bit}_o)"] for bit in range(9, -1, -1)]
+    _, codes = adc.read_codes(time, table["v(eoc_o)"], dout, vdd, delay=bench.PERIOD / 2)
+    if codes.size < CONVERSIONS:
+        raise ngspice.SimulationError(f"only {codes.size} conversions ended")
+    codes = codes[:CONVERSIONS]
+    ideal = [adc.ideal_code(vd, vref) for vd in levels]
+
+    # COMP at every register edge of the conversions
+    start, stop = expected[0], expected[-1] + 11 * bench.PERIOD
+    rises = adc.crossings(time, table["v(clk)"], vdd / 2)
+    rises = rises[(rises > start) & (rises < stop)]
+    margin = adc.rail_margin(time, table["v(comp_l)"], rises, vdd)
+
+    # Supply and reference over six whole conversions
+    window = (expected[1], expected[1] + 6 * bench.CYCLES_PER_SAMPLE * bench.PERIOD)
+    power = (adc.average_power(time, table["charge_vdd"], vdd, *window)
+             + adc.average_power(time, table["charge_vref"], vref, *window))
+    falls_clk = adc.crossings(time, table["v(clk)"], vdd / 2, rising=False)
+    falls_clk = falls_clk[(falls_clk > window[0]) & (falls_clk < window[1])]
+    droop = vref - adc.values_at(time, table["v(vref)"], falls_clk)
+
+    return {
+        "codes": codes, "ideal": ideal, "rises": rises, "margin": margin,
+        "power_uw": power * 1e6, "vref_droop_mv": droop.max() * 1e3,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def main():
+    vdd = float(ngspice.signoff_env("SIGNOFF_VDD"))
+    vref = float(ngspice.signoff_env("SIGNOFF_VREF"))
+    header, netlist = ngspice.header_and_netlist()
+    if not LIBRARY.is_file():
+        raise ngspice.SimulationError(f"missing {LIBRARY}; run make first")
+
+    _, trimmed = trim.trim_comparator(header, netlist, ROOT)
+    code = trimmed.code
+    print(f"adc: trim code {code} from 27 C and 1.2 V at process "
+          f"{os.environ.get('SIGNOFF_PROCESS', '?')}")
+
+    stop = edge_time(sample_edge(CONVERSIONS) + 1)
+    ngspice.run(deck(header, netlist, vdd, vref, code, stop), "adc")
+    result = evaluate(read_table(ngspice.run_dir() / "adc.dat"), vdd, vref)
+
+    worst = int(np.argmax(result["margin"]))
+    if result["margin"][worst] > SETTLED_RAIL:
+        raise ngspice.SimulationError(
+            f"COMP at {result['margin'][worst] * 100:.1f} % from a rail at the "
+            f"register edge of {result['rises'][worst] * 1e9:.1f} ns")
+
+    errors = [abs(int(got) - want) for got, want in
+              zip(result["codes"][1:], result["ideal"][1:])]
+    print("adc: figures are from the schematic (transistor-level analog "
+          "blocks, register co-simulated)")
+    for want, got in zip(result["ideal"][1:], result["codes"][1:]):
+        print(f"code_{want} = {got}")
+    print(f"trim_code = {code}")
+    print(f"comp_rail_margin_pct = {result['margin'].max() * 100:.2f}")
+    print(f"code_error_lsb = {max(errors)}")
+    print(f"power_uw = {result['power_uw']:.3f}")
+    print(f"vref_droop_mv = {result['vref_droop_mv']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, adc.MeasurementError, trim.TrimError) as error:
+        print(f"adc: {error}", file=sys.stderr)
+        sys.exit(1)

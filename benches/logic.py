@@ -1,0 +1,117 @@
+# ==============================================================================
+# logic.py : register bench in Verilator and reset test in Icarus
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+REGISTER_RTL = ["rtl/alder_sar_slice.sv", "rtl/alder_sequencer.sv",
+                "rtl/alder_logic.sv", "rtl/alder_sar.sv"]
+CODES = 1024
+
+BENCH_SUMMARY = re.compile(
+    r"^alder_sar bench: (\d+) conversions, (\d+) checks, (\d+) failed$", re.M)
+RESET_SUMMARY = re.compile(
+    r"^alder_sar reset test: (\d+) checks, (\d+) unknown output bits$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Summary parsing
+# ------------------------------------------------------------------------------
+
+def only_match(pattern, log, what):
+    matches = pattern.findall(log)
+    if len(matches) != 1:
+        raise BenchError(f"{what}: expected one summary line, found {len(matches)}")
+    return [int(field) for field in matches[0]]
+
+
+def bench_failures(log):
+    """Failed checks of the Verilator bench, from its summary line."""
+    conversions, checks, failed = only_match(BENCH_SUMMARY, log, "register bench")
+    if conversions < CODES:
+        raise BenchError(f"register bench ran {conversions} of {CODES} conversions")
+    if checks < conversions:
+        raise BenchError(f"register bench made only {checks} checks")
+    reported = log.count("FAIL ")
+    if failed == 0 and reported:
+        raise BenchError(f"register bench reports 0 failed but prints {reported} failures")
+    return failed
+
+
+def reset_unknowns(log):
+    """Unknown output bits counted by the Icarus reset test."""
+    checks, unknowns = only_match(RESET_SUMMARY, log, "reset test")
+    if checks == 0:
+        raise BenchError("reset test made no checks")
+    reported = log.count("FAIL ")
+    if unknowns == 0 and reported:
+        raise BenchError(f"reset test reports 0 unknowns but prints {reported} failures")
+    return unknowns
+
+
+# ------------------------------------------------------------------------------
+# Builds and runs
+# ------------------------------------------------------------------------------
+
+def run(command, log_path, cwd):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True,
+                            timeout=900)
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} exited {result.returncode}, see {log_path}")
+    return log
+
+
+def register_bench(work):
+    objects = work / "verilator"
+    sources = [str(ROOT / path) for path in REGISTER_RTL + ["tb/alder_sar_tb.cpp"]]
+    run(["verilator", "--cc", "--exe", "--build", "-j", "2", "-Wall",
+         "--x-assign", "unique", "--x-initial", "unique",
+         "--top-module", "alder_sar", "--Mdir", str(objects),
+         "-o", "alder_sar_tb", "-CFLAGS", "-O1"] + sources,
+        work / "verilator_build.log", work)
+    return run([str(objects / "alder_sar_tb"), "+verilator+seed+7",
+                "+verilator+rand+reset+2"], work / "register_bench.log", work)
+
+
+def reset_test(work):
+    image = work / "alder_sar_reset_tb.vvp"
+    sources = [str(ROOT / path) for path in REGISTER_RTL + ["tb/alder_sar_reset_tb.sv"]]
+    run(["iverilog", "-g2012", "-Wall", "-s", "alder_sar_reset_tb", "-o", str(image)]
+        + sources, work / "iverilog_build.log", work)
+    return run(["vvp", "-n", str(image)], work / "reset_test.log", work)
+
+
+def main():
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    work = Path(directory)
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        failures = bench_failures(register_bench(work))
+        unknowns = reset_unknowns(reset_test(work))
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"logic bench error: {error}", file=sys.stderr)
+        return 1
+    print("register bench: Verilator, 1024 codes in consecutive conversions (RTL)")
+    print(f"failures = {failures}")
+    print("reset test: Icarus, every flop unknown before RST_N (RTL)")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
