@@ -3,7 +3,7 @@
 # ==============================================================================
 
 export PDK_ROOT ?= /opt/pdk
-export PDK      ?= ihp-sg13g2
+export PDK      := ihp-sg13g2
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -44,7 +44,7 @@ include $(wildcard mk/*.mk)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: check pending
-test:
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
 pending:
@@ -54,7 +54,21 @@ pending:
 signoff: all
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-check: test pending signoff
+check: setup test pending signoff
+
+# ------------------------------------------------------------------------------
+# Set-up and the six levels
+# ------------------------------------------------------------------------------
+
+.PHONY: setup six-levels
+setup: build/.setup
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+six-levels: setup all
+	$(SIGNOFF) sim $(CONFIG) adc --corner tt
 
 clean:
 	rm -rf build

@@ -1,0 +1,227 @@
+# ==============================================================================
+# trim.py : comparator offset trim search and decision reading
+# ==============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+CODES = 32                 # 5-bit offset-binary trim
+RESOLUTION = 5e-6          # bisection stops at this bracket width (V)
+BRACKET = 1.5e-3           # first half-width of a bisection around its guess (V)
+WIDEST = 40e-3             # a bisection widens its bracket up to this half-width (V)
+RAIL_SHARE = 0.1           # a settled COMP lies this share of VDD from a rail
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclass
+class TrimResult:
+    code: int                          # kept code
+    bracket: tuple                     # the two codes around the sign change
+    residuals: dict                    # trip point less the input offset, per bracketing code (V)
+    sweep: dict = field(default_factory=dict)   # decisions at the input offset, per code
+    decisions: int = 0
+
+
+# ------------------------------------------------------------------------------
+# Decision of one run from its waveforms
+# ------------------------------------------------------------------------------
+
+def read_decision(time, lck, comp, vdd, evaluation=2):
+    """COMP at the end of the EVALUATION-th complete evaluation (LCK low) of a
+    run. Only an evaluation that follows a reset phase counts, so a run whose
+    clock starts in evaluation has its first, partial phase ignored. COMP must
+    sit within RAIL_SHARE of a rail there."""
+    if not (len(time) == len(lck) == len(comp)) or len(time) < 2:
+        raise TrimError("decision waveforms are missing or of unequal length")
+    if not vdd > 0:
+        raise TrimError(f"supply {vdd} is not positive")
+    for name, values in (("time", time), ("LCK", lck), ("COMP", comp)):
+        if any(not math.isfinite(value) for value in values):
+            raise TrimError(f"{name} holds a value that is not finite")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise TrimError("time does not increase")
+
+    half = vdd / 2
+    seen_reset = False
+    count = 0
+    end = None
+    for index, level in enumerate(lck):
+        high = level > half
+        if high:
+            if count == evaluation and end is not None:
+                break
+            seen_reset = True
+            continue
+        if seen_reset:
+            count += 1
+            seen_reset = False
+        if count == evaluation:
+            end = index
+    if end is None:
+        raise TrimError(f"the run holds fewer than {evaluation} evaluations after a reset")
+
+    value = comp[end]
+    if value > (1 - RAIL_SHARE) * vdd:
+        return 1
+    if value < RAIL_SHARE * vdd:
+        return 0
+    raise TrimError(f"COMP is {value:.3f} V at the end of evaluation {evaluation}: not settled")
+
+
+# ------------------------------------------------------------------------------
+# Sign change over the code
+# ------------------------------------------------------------------------------
+
+def _checked(decision, code, volts):
+    if decision not in (0, 1):
+        raise TrimError(f"decision at code {code}, {volts * 1e3:.4f} mV is {decision!r}, not 0 or 1")
+    return int(decision)
+
+
+def sign_change(sweep, codes=CODES):
+    """The two adjacent codes of a monotonic sweep {code: 0 or 1} between which
+    the decision changes. The sweep may hold only the codes that a walk
+    visited, but it must include both end codes."""
+    if not isinstance(sweep, dict) or not sweep:
+        raise TrimError("the trim sweep is empty")
+    for code, decision in sweep.items():
+        if not isinstance(code, int) or not 0 <= code < codes:
+            raise TrimError(f"the trim sweep holds code {code!r}, outside 0 to {codes - 1}")
+        if decision not in (0, 1):
+            raise TrimError(f"the trim sweep holds {decision!r} at code {code}, not 0 or 1")
+    for end in (0, codes - 1):
+        if end not in sweep:
+            raise TrimError(f"the trim sweep has no decision at end code {end}")
+    if sweep[0] == sweep[codes - 1]:
+        raise TrimError(f"the decision is {sweep[0]} at both end codes: the offset lies "
+                        "outside the trim range")
+    visited = sorted(sweep)
+    changes = [(low, high) for low, high in zip(visited, visited[1:])
+               if sweep[low] != sweep[high]]
+    if len(changes) != 1:
+        raise TrimError(f"the trim sweep changes sign {len(changes)} times: "
+                        + " ".join(f"{code}:{sweep[code]}" for code in visited))
+    low, high = changes[0]
+    if high - low != 1:
+        raise TrimError(f"the trim sweep leaves a gap between codes {low} and {high}")
+    return low, high
+
+
+def walk_to_sign_change(decide, input_offset=0.0, codes=CODES):
+    """Decisions at the input offset from mid-scale towards the sign change.
+    The end codes set the direction, and the walk stops at the first code
+    whose decision matches the far end."""
+    sweep = {}
+
+    def at(code):
+        if code not in sweep:
+            sweep[code] = _checked(decide(code, input_offset), code, input_offset)
+        return sweep[code]
+
+    first, last = at(0), at(codes - 1)
+    if first == last:
+        sign_change(sweep, codes)
+    middle = codes // 2
+    if at(middle) == last:
+        code = middle - 1
+        while code > 0 and at(code) == last:
+            code -= 1
+    else:
+        code = middle + 1
+        while code < codes - 1 and at(code) == first:
+            code += 1
+    return sign_change(sweep, codes), sweep
+
+
+# ------------------------------------------------------------------------------
+# Trip point by bisection
+# ------------------------------------------------------------------------------
+
+def trip_point(decide, code, guess=0.0, resolution=RESOLUTION, half_width=BRACKET,
+               widest=WIDEST):
+    """Input at which the decision of CODE changes, by bisection. The bracket
+    starts at GUESS +- HALF_WIDTH and is widened until its ends disagree.
+    Returns (trip point, decisions used)."""
+    if not resolution > 0 or not half_width > 0:
+        raise TrimError("bisection resolution and bracket must be positive")
+    used = 0
+    while True:
+        low, high = guess - half_width, guess + half_width
+        at_low = _checked(decide(code, low), code, low)
+        at_high = _checked(decide(code, high), code, high)
+        used += 2
+        if at_low != at_high:
+            break
+        if half_width >= widest:
+            raise TrimError(f"code {code} decides {at_low} from {low * 1e3:.3f} to "
+                            f"{high * 1e3:.3f} mV: no trip point in reach")
+        half_width = min(2 * half_width, widest)
+    while high - low > resolution:
+        middle = (low + high) / 2
+        decision = _checked(decide(code, middle), code, middle)
+        used += 1
+        if decision == at_low:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2, used
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+def trim(decide, input_offset=0.0, codes=CODES, resolution=RESOLUTION):
+    """Trim code for a comparator given as decide(code, volts) -> 0 or 1.
+
+    The sign change of the decision over the code is found at INPUT_OFFSET,
+    then the trip point of both bracketing codes is found by bisection and the
+    code with the smaller residual (trip point less INPUT_OFFSET) is kept; the
+    lower code wins a tie. At the comparator's own pins INPUT_OFFSET is 0.
+    Through the ADC's ports the first trial's threshold sits at +LSB/2, so
+    there INPUT_OFFSET is +LSB/2 and TRIM is stepped at the 511/512 boundary."""
+    calls = [0]
+
+    def counted(code, volts):
+        calls[0] += 1
+        return decide(code, volts)
+
+    (low, high), sweep = walk_to_sign_change(counted, input_offset, codes)
+    residuals = {}
+    for code in (low, high):
+        trip, _ = trip_point(counted, code, input_offset, resolution)
+        residuals[code] = trip - input_offset
+    kept = low if abs(residuals[low]) <= abs(residuals[high]) else high
+    return TrimResult(code=kept, bracket=(low, high), residuals=residuals, sweep=sweep,
+                      decisions=calls[0])
+
+
+def trim_range(shifts, codes=CODES):
+    """(span, step) of a trim from its threshold shift per code {code: shift}:
+    the smaller shift from mid-scale (between the two middle codes) to either
+    end code, and the largest shift between adjacent codes."""
+    if not isinstance(shifts, dict) or sorted(shifts) != list(range(codes)):
+        raise TrimError(f"the trim shifts must cover codes 0 to {codes - 1}")
+    if any(not isinstance(value, (int, float)) or not math.isfinite(value)
+           for value in shifts.values()):
+        raise TrimError("a trim shift is not a finite number")
+    middle = (shifts[codes // 2 - 1] + shifts[codes // 2]) / 2
+    span = min(abs(shifts[0] - middle), abs(shifts[codes - 1] - middle))
+    step = max(abs(shifts[code + 1] - shifts[code]) for code in range(codes - 1))
+    return span, step
+
+
+def trim_comparator(header, netlist, root, vdd=1.2, temp=27, comparator=None):
+    """Trim the transistor comparator in its own ngspice session at VDD and
+    TEMP (the trim condition, 27 C and 1.2 V) with the process and mismatch
+    of HEADER. Returns (comparator, TrimResult); the comparator's session keeps
+    the mismatch draw for checks of the held code. A process holds one
+    session."""
+    from alder.comparator import Comparator
+
+    comparator = comparator or Comparator(header, netlist, root, vdd=vdd, temp=temp)
+    comparator.condition(vdd, temp)
+    return comparator, trim(comparator.decide)

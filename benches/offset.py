@@ -1,0 +1,136 @@
+# ==============================================================================
+# offset.py : comparator trim, held-code offset and trim range
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from alder import ngspice                                      # noqa: E402
+from alder.comparator import VCM, Comparator                   # noqa: E402
+from alder.trim import CODES, TrimError, trim, trim_range, trip_point  # noqa: E402
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+MEMORY_INPUT = 3e-3        # first evaluation of the memory check, either sign (V)
+MEMORY_RESET = 192e-9      # reset phase of the memory check, as in the ADC (s)
+MEMORY_STEP = 0.5e-9       # largest transient step of the memory check (s)
+DC_SPAN = 14e-3            # preamp DC sweep, either side of zero (V)
+DC_STEP = 0.25e-3
+
+
+# ------------------------------------------------------------------------------
+# Trim shift per code
+# ------------------------------------------------------------------------------
+# The shift per code is the preamp-plus-trim balance point from a DC sweep
+# with the latch in reset. The latch offset is the same at every code, so it
+# drops out of every difference taken here.
+
+def dc_deck(header, netlist, root):
+    lines = ["* alder trim shift per code"]
+    lines += [line for line in header.splitlines()
+              if not line.lower().startswith((".temp", ".param vdd"))]
+    lines += [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}", netlist,
+              f".include {Path(root, 'spice', 'alder_comparator.spice')}",
+              f"VSUP vdd 0 dc {TRIM_VDD}",
+              f"VTOPN topn 0 dc {VCM}",
+              f"VTOPP topp 0 dc {VCM}",
+              f"VCLK lck 0 dc {TRIM_VDD}"]
+    lines += [f"VT{bit} t{bit} 0 dc 0" for bit in range(5)]
+    lines += ["XDUT topp topn lck t4 t3 t2 t1 t0 comp vdd 0 alder_comparator",
+              ".control"]
+    for code in range(CODES):
+        for bit in range(5):
+            level = TRIM_VDD if (code >> bit) & 1 else 0
+            lines.append(f"alter vt{bit} dc={level}")
+        lines += [f"dc vtopn {VCM - DC_SPAN:.6f} {VCM + DC_SPAN:.6f} {DC_STEP:.6f}",
+                  "let balance = v(xdut.outp) - v(xdut.outn)",
+                  f"meas dc crossing when balance=0",
+                  f"let shift = (crossing - {VCM}) * 1000",
+                  f"echo shift_{code} $&shift",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def shifts_per_code(header, netlist, root):
+    log = ngspice.run(dc_deck(header, netlist, root), "trim_shift")
+    shifts = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].startswith("shift_"):
+            shifts[int(words[0][6:])] = float(words[1])
+    if sorted(shifts) != list(range(CODES)):
+        raise ngspice.SimulationError(f"trim shift found at {len(shifts)} of {CODES} codes")
+    return shifts
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def main():
+    header, netlist = ngspice.header_and_netlist()
+    root = Path.cwd()
+    workdir = ngspice.run_dir()
+    vdd = float(ngspice.signoff_env("SIGNOFF_VDD"))
+    temp = float(ngspice.signoff_env("SIGNOFF_TEMP"))
+
+    shifts = shifts_per_code(header, netlist, root)
+    span, step = trim_range(shifts)
+
+    os.chdir(workdir)
+    comparator = Comparator(header, netlist, root, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    result = trim(comparator.decide)
+    low, high = result.bracket
+
+    # untrimmed offset at mid-scale, trim condition
+    middle = []
+    for code in (CODES // 2 - 1, CODES // 2):
+        if code in result.residuals:
+            middle.append(result.residuals[code])
+        else:
+            middle.append(trip_point(comparator.decide, code, 0.0, half_width=4e-3)[0])
+    untrimmed = sum(middle) / 2
+
+    # held code at the corner
+    comparator.condition(vdd, temp)
+    held = result.residuals[result.code]
+    trimmed, _ = trip_point(comparator.decide, result.code, held)
+
+    # trip after a 0 and after a 1
+    # The preamp outputs take tens of ns to recover from the latch kickback,
+    # so this check uses the ADC's own 192 ns reset phase. The 10 ns reset of
+    # the trim decisions is harmless, because both evaluations of a trim run
+    # see the same input.
+    after = {}
+    for previous, first in ((0, -MEMORY_INPUT), (1, MEMORY_INPUT)):
+        def decide(code, volts, first=first):
+            return comparator.decide(code, volts, first=first, reset=MEMORY_RESET,
+                                     step=MEMORY_STEP)
+        after[previous], _ = trip_point(decide, result.code, trimmed, half_width=0.3e-3)
+
+    print("Comparator figures are schematic (transistors of alder_preamp, alder_trim and alder_latch)")
+    print(f"Trim shift per code from a DC sweep of preamp and trim at {TRIM_TEMP} C and {TRIM_VDD} V")
+    print(f"kept_code = {result.code}")
+    print(f"bracket_low_code = {low}")
+    print(f"bracket_high_code = {high}")
+    print(f"residual_low_mv = {result.residuals[low] * 1e3:.4f}")
+    print(f"residual_high_mv = {result.residuals[high] * 1e3:.4f}")
+    print(f"trimmed_mv = {abs(trimmed) * 1e3:.4f}")
+    print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
+    print(f"trim_span_mv = {span:.4f}")
+    print(f"trim_step_mv = {step:.4f}")
+    print(f"trip_after_0_mv = {after[0] * 1e3:.4f}")
+    print(f"trip_after_1_mv = {after[1] * 1e3:.4f}")
+    print(f"Decisions simulated: {comparator.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, TrimError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,44 @@
+# ==============================================================================
+# comparator.mk : comparator review benches and trim tests
+# ==============================================================================
+
+COMPARATOR_CELLS := $(addprefix build/schematic/,alder_preamp.spice alder_trim.spice alder_latch.spice)
+
+.PHONY: comparator-review comparator-preamp comparator-latch comparator-crossings comparator-test
+
+comparator-review: comparator-preamp comparator-latch
+
+# ------------------------------------------------------------------------------
+# Preamp gain against VCM, headroom and output common mode
+# ------------------------------------------------------------------------------
+
+comparator-preamp: $(COMPARATOR_CELLS)
+	$(SIGNOFF) sim $(CONFIG) preamp_vcm --corner slow
+	$(SIGNOFF) sim $(CONFIG) preamp_vcm --corner tt
+	$(SIGNOFF) sim $(CONFIG) preamp_vcm --corner fast
+
+# ------------------------------------------------------------------------------
+# Latch across input common modes, 20 seeds
+# ------------------------------------------------------------------------------
+
+comparator-latch: $(COMPARATOR_CELLS)
+	$(SIGNOFF) sim $(CONFIG) latch_cm --corner tt --samples 20
+	$(SIGNOFF) sim $(CONFIG) latch_cm --corner slow --samples 20
+	$(SIGNOFF) sim $(CONFIG) latch_cm --corner fast --samples 20
+
+# ------------------------------------------------------------------------------
+# Held trim code at the crossing corners
+# ------------------------------------------------------------------------------
+# Fast process and hot at the lowest supply, and slow process and cold at the
+# highest, neither of which is a sign-off corner.
+
+comparator-crossings: $(COMPARATOR_CELLS)
+	$(SIGNOFF) sim $(CONFIG) offset --corner fast --at vdd=1.08 --samples 20
+	$(SIGNOFF) sim $(CONFIG) offset --corner slow --at vdd=1.32 --samples 20
+
+# ------------------------------------------------------------------------------
+# Trim procedure
+# ------------------------------------------------------------------------------
+
+comparator-test:
+	$(PYTHON) -m pytest -q tests/test_trim.py

@@ -1,0 +1,30 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 -80 50 80 50 {}
+L 4 -80 -50 -80 50 {}
+L 4 80 -50 80 50 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=TOP dir=inout}
+L 4 80 -30 100 -30 {}
+T {TOP} 75 -36 0 1 0.15 0.15 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=VCM dir=inout}
+L 4 80 -10 100 -10 {}
+T {VCM} 75 -16 0 1 0.15 0.15 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=TS dir=in}
+L 4 -100 -30 -80 -30 {}
+T {TS} -75 -36 0 0 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=VDD dir=inout}
+L 4 80 10 100 10 {}
+T {VDD} 75 4 0 1 0.15 0.15 {}
+B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}
+L 4 80 30 100 30 {}
+T {VSS} 75 24 0 1 0.15 0.15 {}
+T {@symname} -60 -70 0 0 0.2 0.2 {}
+T {@name} -60 55 0 0 0.2 0.2 {}
