@@ -14,7 +14,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/schematic/%.spice)
 
 .PHONY: all netlists test signoff clean
-all: netlists cosim
+all: netlists cosim spice/alder_cdac.spice
 
 # ------------------------------------------------------------------------------
 # Leaf netlists

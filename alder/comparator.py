@@ -7,6 +7,7 @@ import os
 import re
 from pathlib import Path
 
+from alder.bench import VCM
 from alder.ngspice import FATAL, SimulationError
 
 # ngspice capitalises some fatal messages ("Timestep too small"), so the log
@@ -20,7 +21,6 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 # Bench conditions
 # ------------------------------------------------------------------------------
 
-VCM = 0.47                # top-plate common mode (V)
 TOP_CAP = "10.24p"        # one DAC array seen from its top plate
 TOP_RES = 100             # source resistance into each top plate (ohm)
 PIN_RES = 1000            # source resistance of the trim pins (ohm)
@@ -168,11 +168,16 @@ def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
         f"VCLK csrc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})",
         f"RCLK csrc lck {CLOCK_RES}",
         "XDUT topp topn lck t4 t3 t2 t1 t0 comp vdd 0 alder_comparator",
+        # An input within microvolts of the trip point leaves the latch
+        # metastable, and without a shunt on every node the step control
+        # then fails. 1 Tohm moves no node by a measurable amount.
+        ".option rshunt=1e12",
         "XLOAD compb comp vdd 0 sg13g2_inv_1",
         # The SR latch has a metastable DC solution, which resolves so fast in
-        # the first reset phase that the step control can fail. The nodeset
-        # steers the operating point to COMP = 0.
-        f".nodeset v(comp)=0 v(xdut.xlatch.compb)={vdd}",
+        # the first reset phase that the step control can fail. A nodeset is
+        # not enough near the trip point, so .ic holds COMP = 0 through the
+        # operating point and lets go at the start of the transient.
+        f".ic v(comp)=0 v(xdut.xlatch.compb)={vdd}",
         ".end",
     ]
     return lines

@@ -128,8 +128,19 @@ AOBS [eoc_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout
 + [eoc_o dout9_o dout8_o dout7_o dout6_o dout5_o dout4_o dout3_o dout2_o dout1_o dout0_o] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
+* ------------------------------------------------------------------------------
+* Start-up state
+* ------------------------------------------------------------------------------
+* At the slow corner no operating point of the whole converter converges, so
+* the transient starts from these nodes with the rest at 0 V and settles in
+* the first conversion, which is not scored. The reference and common-mode
+* nodes start charged because their decoupling takes microseconds.
+
+.ic v(vref)={vref} v(vcm)={bench.VCM} v(vinp)={bench.INPUT_CM} v(vinn)={bench.INPUT_CM}
++ v(xadc.comp)=0 v(xadc.xcmp.xlatch.compb)={vdd}
+
 .save {saves} vdd#branch vrefs#branch
-.tran 1n {stop:.6e}
+.tran 1n {stop:.6e} uic
 
 .control
 run

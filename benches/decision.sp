@@ -15,7 +15,7 @@ alder comparator decision time at 1 mV beyond the trip point
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-.param vcm      = 0.47
+.param vcm      = 0.475
 .param overdrive = 1m
 .param phase    = 40n
 .param edge     = 0.5n
@@ -61,11 +61,11 @@ XLOAD compb comp vdd 0 sg13g2_inv_1
 save v(comp) v(lck) v(xdut.outp) v(xdut.outn) v(vdd) v(topn)
 
 * trip point
-dc vtopn 0.462 0.478 0.0001
+dc vtopn 0.467 0.483 0.0001
 let balance = v(xdut.outp) - v(xdut.outn)
 meas dc trip_v when balance=0
 let half = v(vdd)[0] / 2
-let tripmv = (trip_v - 0.47) * 1000
+let tripmv = (trip_v - 0.475) * 1000
 let below = trip_v - 0.001
 let above = trip_v + 0.001
 set half = "$&half"

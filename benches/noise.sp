@@ -23,7 +23,7 @@ alder comparator input-referred noise estimate from .noise
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-.param vcm   = 0.47
+.param vcm   = 0.475
 .param phase = 40n
 .param edge  = 0.5n
 

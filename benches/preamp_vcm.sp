@@ -3,7 +3,7 @@ alder preamp gain against top-plate common mode
 * preamp_vcm.sp : preamp gain, headroom and output common mode
 * ==============================================================================
 * The DC gain from TOPN - TOPP to the preamp outputs is taken over a 1 mV
-* sweep at each common mode (gain_vcm470 at 470 mV), with the latch in reset and the trim at code 16.
+* sweep at each common mode (gain_vcm475 at 475 mV), with the latch in reset and the trim at code 16.
 * The pair and tail headroom is printed at the design common mode as VDS less
 * 123 mV, which is 4 kT/q at 85 C and so covers every corner. Figures are
 * schematic.
@@ -17,8 +17,8 @@ alder preamp gain against top-plate common mode
 * Sources
 * ------------------------------------------------------------------------------
 VSUP  vdd  0 {vdd}
-VTOPN srcn 0 dc 0.47
-VTOPP srcp 0 dc 0.47
+VTOPN srcn 0 dc 0.475
+VTOPP srcp 0 dc 0.475
 RTOPN srcn topn 100
 RTOPP srcp topp 100
 CTOPN topn 0 10.24p
@@ -50,7 +50,7 @@ XLOAD compb comp vdd 0 sg13g2_inv_1
 * NGSPICE control
 * ------------------------------------------------------------------------------
 .control
-foreach mv 400 420 440 450 460 470 480 500 520 550 580 600
+foreach mv 400 420 440 450 460 470 475 480 500 520 550 580 600
   let vcm = $mv / 1000
   let low = vcm - 0.0005
   let high = vcm + 0.0005
@@ -67,8 +67,8 @@ foreach mv 400 420 440 450 460 470 480 500 520 550 580 600
 end
 
 * operating point at the design common mode
-alter vtopp dc = 0.47
-alter vtopn dc = 0.47
+alter vtopp dc = 0.475
+alter vtopn dc = 0.475
 op
 let pair_vds_mv = (v(xdut.outp) - v(xdut.xpre.tail)) * 1000
 let tail_vds_mv = v(xdut.xpre.tail) * 1000

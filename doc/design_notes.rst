@@ -39,3 +39,43 @@ and the fix that was taken.
 1.7 Verilator on the routed netlist
    With the kit's cell models Verilator kept SAMPLE high on the routed
    netlist, while Icarus converted it correctly. Gate-level runs use Icarus.
+
+2 Comparator
+------------
+
+2.1 SR latch metastable at the operating point
+   A nodeset of COMP = 0 did not hold near the trip point, and the operating
+   point settled with COMP at 0.58 V. The latch then resolved in the first
+   reset phase so fast that the step control failed (seed 2 at tt). The
+   comparator session now holds COMP and its complement with ``.ic`` through
+   the operating point, which lets them go at the start of the transient.
+
+2.2 Step control failing at the trip point
+   With the input within microvolts of the trip point the StrongARM stays
+   metastable to the end of the evaluation, and ngspice stopped with a step of
+   1e-22 s (seed 1 at tt, code 18). A 1 Tohm shunt on every node
+   (``rshunt``) lets every such decision finish. The shunt moves no figure
+   measurably.
+
+2.3 Two values of VCM
+   The comparator benches held the top plates at 0.47 V while the whole ADC
+   used 0.475 V. Both now take VCM from alder/bench.py, and the decks use
+   0.475 V.
+
+3 Whole converter
+-----------------
+
+3.1 No operating point at the slow corner
+   At ss, 1.08 V and 0 C gmin and source stepping failed after 9 minutes and
+   the transient never started. The internal nodes of disabled drivers float
+   between two off devices, the cause already met in the DAC benches. The
+   whole-ADC transient now starts with ``uic`` from the reference, common
+   mode, input and SR latch nodes, and the first conversion, which is not
+   scored, settles the rest. This also saves the operating point's time at
+   every corner.
+
+3.2 Leaf netlists from another kit
+   A PDK variable left in the environment by another project made xschem
+   read that kit's xschemrc, and every netlist failed with missing symbols.
+   The Makefile and .ci/run now set PDK to ihp-sg13g2 whatever the
+   environment holds.

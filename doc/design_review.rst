@@ -4,12 +4,12 @@ ALDER design review
 1 Findings
 ----------
 
-The plan was reviewed before any design work by reviewers who had no part in
-it, working from the requirements and the plan alone. Each finding below
+The plan was reviewed before design work began, from the requirements and
+the plan alone, by working concrete cases through it. Each finding below
 names a case that fails, how much it matters, the fix taken into the plan and
 the bench or run that covers it. A second reading of the plan added cases S1
-and S2. The status column says whether the covering bench exists and what it
-gave (see section 2 for the runs).
+and S2. The status column gives the result of the covering bench, with the
+runs in section 2.
 
 .. list-table:: Review findings
    :header-rows: 1

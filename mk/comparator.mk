@@ -2,6 +2,7 @@
 # comparator.mk : comparator review benches and trim tests
 # ==============================================================================
 
+COMPARATOR_OUT   := build/comparator
 COMPARATOR_CELLS := $(addprefix build/schematic/,alder_preamp.spice alder_trim.spice alder_latch.spice)
 
 .PHONY: comparator-review comparator-preamp comparator-latch comparator-crossings comparator-test
@@ -13,18 +14,24 @@ comparator-review: comparator-preamp comparator-latch
 # ------------------------------------------------------------------------------
 
 comparator-preamp: $(COMPARATOR_CELLS)
-	$(SIGNOFF) sim $(CONFIG) preamp_vcm --corner slow
-	$(SIGNOFF) sim $(CONFIG) preamp_vcm --corner tt
-	$(SIGNOFF) sim $(CONFIG) preamp_vcm --corner fast
+	$(SIGNOFF) sim $(CONFIG) preamp_vcm --corner slow \
+	  --out $(COMPARATOR_OUT)/preamp_vcm_slow
+	$(SIGNOFF) sim $(CONFIG) preamp_vcm --corner tt \
+	  --out $(COMPARATOR_OUT)/preamp_vcm_tt
+	$(SIGNOFF) sim $(CONFIG) preamp_vcm --corner fast \
+	  --out $(COMPARATOR_OUT)/preamp_vcm_fast
 
 # ------------------------------------------------------------------------------
 # Latch across input common modes, 20 seeds
 # ------------------------------------------------------------------------------
 
 comparator-latch: $(COMPARATOR_CELLS)
-	$(SIGNOFF) sim $(CONFIG) latch_cm --corner tt --samples 20
-	$(SIGNOFF) sim $(CONFIG) latch_cm --corner slow --samples 20
-	$(SIGNOFF) sim $(CONFIG) latch_cm --corner fast --samples 20
+	$(SIGNOFF) sim $(CONFIG) latch_cm --corner tt --samples 20 \
+	  --out $(COMPARATOR_OUT)/latch_cm_tt
+	$(SIGNOFF) sim $(CONFIG) latch_cm --corner slow --samples 20 \
+	  --out $(COMPARATOR_OUT)/latch_cm_slow
+	$(SIGNOFF) sim $(CONFIG) latch_cm --corner fast --samples 20 \
+	  --out $(COMPARATOR_OUT)/latch_cm_fast
 
 # ------------------------------------------------------------------------------
 # Held trim code at the crossing corners
@@ -33,8 +40,10 @@ comparator-latch: $(COMPARATOR_CELLS)
 # highest, neither of which is a sign-off corner.
 
 comparator-crossings: $(COMPARATOR_CELLS)
-	$(SIGNOFF) sim $(CONFIG) offset --corner fast --at vdd=1.08 --samples 20
-	$(SIGNOFF) sim $(CONFIG) offset --corner slow --at vdd=1.32 --samples 20
+	$(SIGNOFF) sim $(CONFIG) offset --corner fast --at vdd=1.08 --samples 20 \
+	  --out $(COMPARATOR_OUT)/offset_fast_low
+	$(SIGNOFF) sim $(CONFIG) offset --corner slow --at vdd=1.32 --samples 20 \
+	  --out $(COMPARATOR_OUT)/offset_slow_high
 
 # ------------------------------------------------------------------------------
 # Trim procedure

@@ -22,11 +22,10 @@ XLATCH OUTP OUTN LCK COMP VDD VSS                    alder_latch
 * Wire loads
 * ------------------------------------------------------------------------------
 * Estimated routing of about 4.6 fF on each preamp output and 2 fF on NBIAS and
-* COMP, until the cell is drawn and extracted. They are kit MIM capacitors to
-* VSS so that no ideal element sits inside the block.
-XCWP   OUTP  VSS cap_cmim w=1.7u l=1.7u m=1          ; 4.6 fF
-XCWN   OUTN  VSS cap_cmim w=1.7u l=1.7u m=1          ; 4.6 fF
-XCWB   NBIAS VSS cap_cmim w=1.1u l=1.1u m=1          ; 2.0 fF
-XCWC   COMP  VSS cap_cmim w=1.1u l=1.1u m=1          ; 2.0 fF
+* COMP, until the cell is drawn and extracted.
+CWP    OUTP  VSS 4.6f
+CWN    OUTN  VSS 4.6f
+CWB    NBIAS VSS 2f
+CWC    COMP  VSS 2f
 
 .ends alder_comparator
