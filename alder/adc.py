@@ -80,6 +80,20 @@ def rail_margin(time, signal, instants, vdd):
     return np.minimum(np.abs(values), np.abs(vdd - values)) / vdd
 
 
+def rail_share(level, vdd, share=0.1):
+    """1 or 0 for a LEVEL within SHARE of VDD from the upper or lower rail,
+    None between; a level that is not finite or a supply that is not positive
+    raises."""
+    level, vdd = float(level), float(vdd)
+    if not np.isfinite(level) or not np.isfinite(vdd) or vdd <= 0:
+        raise MeasurementError(f"level {level} against supply {vdd} cannot be read")
+    if level >= (1 - share) * vdd:
+        return 1
+    if level <= share * vdd:
+        return 0
+    return None
+
+
 # ------------------------------------------------------------------------------
 # Conversions
 # ------------------------------------------------------------------------------

@@ -65,16 +65,30 @@ TRACES = (["clk", "rst_n", "sample_l", "comp_l", "eoc_o", "vref"]
           + [f"dout{bit}_o" for bit in range(9, -1, -1)])
 
 
-def deck(header, netlist, vdd, vref, code, stop):
-    _, points_p, points_n = input_schedule(vref)
+def deck(header, netlist, vdd, vref, code, stop, inputs=None, control=None,
+         title="six DC levels", traces=TRACES):
+    """Whole-ADC deck. INPUTS are the source values of VINP and VINN (the six
+    levels' schedule by default) and CONTROL the lines after the transient
+    (the traces written to adc.dat by default). TRACES are the nets saved."""
+    if inputs is None:
+        _, points_p, points_n = input_schedule(vref)
+        inputs = (pwl(points_p), pwl(points_n))
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
     trim_sources = "\n".join(f"VT{bit} t{bit} 0 {vdd * level:.4f}"
                              for bit, level in zip(range(4, -1, -1), bits))
     includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     half = bench.PERIOD / 2 - bench.EDGE_TIME
-    saves = " ".join(f"v({trace})" for trace in TRACES)
+    saves = " ".join(f"v({trace})" for trace in traces)
     written = " ".join(f"v({trace})" for trace in TRACES)
-    return f"""* ALDER whole ADC, six DC levels
+    if control is None:
+        control = f"""let charge_vdd = integ(-vdd#branch)
+let charge_vref = integ(-vrefs#branch)
+linearize {written} charge_vdd charge_vref
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata adc.dat {written} charge_vdd charge_vref"""
+    return f"""* ALDER whole ADC, {title}
 {header}
 {netlist}
 {includes}
@@ -95,9 +109,9 @@ CVCM  vcm 0 {bench.VCM_DECOUPLING}
 * Input, clock and reset
 * ------------------------------------------------------------------------------
 
-VINPS vinp_source 0 {pwl(points_p)}
+VINPS vinp_source 0 {inputs[0]}
 RINP  vinp_source vinp {bench.INPUT_OHMS}
-VINNS vinn_source 0 {pwl(points_n)}
+VINNS vinn_source 0 {inputs[1]}
 RINN  vinn_source vinn {bench.INPUT_OHMS}
 VCLKS clk_source 0 PULSE(0 {vdd} {FIRST_EDGE - bench.EDGE_TIME / 2:.4e} {bench.EDGE_TIME} {bench.EDGE_TIME} {half:.6e} {bench.PERIOD:.6e})
 RCLK  clk_source clk {bench.LOGIC_OHMS}
@@ -139,18 +153,14 @@ AOBS [eoc_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout
 .ic v(vref)={vref} v(vcm)={bench.VCM} v(vinp)={bench.INPUT_CM} v(vinn)={bench.INPUT_CM}
 + v(xadc.comp)=0 v(xadc.xcmp.xlatch.compb)={vdd}
 
+* Steps of up to 5 ns between edges give the figures of 1 ns steps at tt in
+* two thirds of the time.
 .save {saves} vdd#branch vrefs#branch
-.tran 1n {stop:.6e} uic
+.tran 1n {stop:.6e} 0 5n uic
 
 .control
 run
-let charge_vdd = integ(-vdd#branch)
-let charge_vref = integ(-vrefs#branch)
-linearize {written} charge_vdd charge_vref
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata adc.dat {written} charge_vdd charge_vref
+{control}
 echo "adc: transient done"
 .endc
 .end

@@ -22,7 +22,7 @@ VDD   vdd    0      {vdd}
 VREF  vrefs  0      {vref}
 RREF  vrefs  vref   10
 CREF  vref   0      100n
-VVCM  vcms   0      0.45
+VVCM  vcms   0      0.475
 RVCM  vcms   vcm    1k
 CVCM  vcm    0      10n
 VIN   vins   0      0.5

@@ -21,7 +21,7 @@ ALDER DAC, full-scale input step across one tracking phase
 * far below any leakage that a figure here depends on.
 .option rshunt=1e12
 
-.param vcm_level = 0.45
+.param vcm_level = 0.475
 .param fall_at   = 200n
 .param rise_at   = '200n + 2 * 384.6n'
 .param track_end = '200n + 5 * 384.6n'

@@ -5,7 +5,7 @@ ALDER MSB bottom-plate gate, time constant against input level
 * The MSB group is sixteen gate units in parallel, as in the DAC side. Its
 * small-signal resistance is taken from a DC sweep with 1 mV across the gates
 * and multiplied by the MSB capacitance (512 units and the bottom-plate wire
-* estimate). The top-plate switch is taken the same way at VCM = 0.45 V with
+* estimate). The top-plate switch is taken the same way at VCM = 0.475 V with
 * the whole array and the top-plate wire estimate. Figures are from the
 * schematic.
 
@@ -41,7 +41,7 @@ XG15 in bot bs bsb vdd 0 alder_tgate
 * ------------------------------------------------------------------------------
 * Top-plate switch
 * ------------------------------------------------------------------------------
-VCM  vcm  0    0.45
+VCM  vcm  0    0.475
 VTOP top  vcm  1m
 XTOP top vcm bs vdd 0 alder_topsw
 

@@ -8,7 +8,7 @@ ALDER top-plate switch, charge lost while open
 * VCM + 0.5 V, where the PMOS half of the switch leaks instead. Figures are
 * from the schematic.
 
-.param vcm_level = 0.45
+.param vcm_level = 0.475
 
 * ------------------------------------------------------------------------------
 * Supplies and common mode

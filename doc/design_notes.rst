@@ -79,3 +79,17 @@ and the fix that was taken.
    read that kit's xschemrc, and every netlist failed with missing symbols.
    The Makefile and .ci/run now set PDK to ihp-sg13g2 whatever the
    environment holds.
+
+3.3 Top switch too slow at the chosen VCM
+   The DAC benches still held VCM at 0.45 V after the converter moved to
+   0.475 V. At 0.475 V and the slow corner the top switch gave 101 ns
+   against its 90 ns budget, the tracking loop 125 ns against 120 ns, and one
+   side of the sampling step 0.149 mV against 0.098 mV. Every DAC bench now
+   holds VCM at 0.475 V, and the top switch's three devices are 4 um wide
+   instead of 3 um (68 ns, loop 89 ns, 1.02 fC lost at the fast corner
+   against 2 fC).
+
+3.4 Whole-ADC run time
+   The transient's largest step defaulted to its 1 ns print step, and a run
+   took 12 to 13 minutes at every corner. With steps of up to 5 ns the typical
+   corner gave the same six codes, power and droop in 9 minutes.

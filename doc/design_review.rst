@@ -68,8 +68,9 @@ runs in section 2.
        in 4096 points at 200 kS/s.
      - medium
      - Trim slip as the circuit fault; sine at bin 205 (10.009766 kHz).
-     - the trim fault and the model's unit test (neither built)
-     - open
+     - fault trim_lsb_double (trim_step row); the model's unit test
+       (not built)
+     - fault see 2; model open
    * - R7
      - SHIFT, COMP and MEM cannot load 1000000000, so every conversion would
        start from the last one's result.
@@ -101,8 +102,8 @@ runs in section 2.
      - medium
      - The procedure takes an input offset, and on the ADC's ports it is run
        at Vd = +LSB/2 towards the 511/512 boundary.
-     - tests/test_trim.py; a whole-ADC trim run (not built)
-     - open
+     - tests/test_trim.py; the adc_trim bench (``make adc-port-trim``)
+     - see 2
    * - S2
      - A single .noise deck sees only the preamplifier, because the latch has
        no useful small-signal state in either clock phase.
@@ -111,3 +112,21 @@ runs in section 2.
        currents, divided by the preamp gain, is added in rms.
      - the noise bench
      - see 2
+
+2 Runs
+------
+
+Every run below is on the schematic, with the wire loads estimated in the
+cells. Each names the command that made it. ``signoff sim`` stands for
+``signoff sim signoff/alder.toml``. Figures that miss their budget are kept,
+with the change that followed.
+
+.. list-table:: Block runs of the review
+   :header-rows: 1
+   :widths: 6 30 36 28
+
+   * - Case
+     - Command
+     - Result
+     - Budget
+RUN_ROWS

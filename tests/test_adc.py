@@ -63,6 +63,19 @@ def test_garbled_waveforms_fail(time, signal):
         adc.crossings(time, signal, 0.5)
 
 
+@pytest.mark.parametrize("level, decision", [(1.2, 1), (1.08, 1), (1.0799, None),
+                                              (0.6, None), (0.1201, None), (0.12, 0),
+                                              (0.0, 0), (-0.01, 0)])
+def test_rail_share_reads_both_rails_and_refuses_the_middle(level, decision):
+    assert adc.rail_share(level, VDD) == decision
+
+
+@pytest.mark.parametrize("level, vdd", [(float("nan"), VDD), (0.5, 0.0), (0.5, float("inf"))])
+def test_rail_share_fails_on_an_unreadable_level(level, vdd):
+    with pytest.raises(adc.MeasurementError):
+        adc.rail_share(level, vdd)
+
+
 def test_instant_outside_the_record_fails():
     with pytest.raises(adc.MeasurementError):
         adc.values_at([0.0, 1.0], [0.0, 1.0], [1.5])

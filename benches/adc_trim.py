@@ -1,0 +1,111 @@
+# ==============================================================================
+# adc_trim.py : offset trim through the ADC's ports, as a tester runs it
+# ==============================================================================
+# The trim runs at Vd = +LSB/2, where the first trial's threshold lies, and
+# keeps the code whose 511/512 boundary is nearer to it.
+#
+# DOUT[9] is the first trial's decision, which slice 9 holds from the next
+# edge to the end of the conversion, and the output register copies it (the
+# logic bench checks that copy for all 1024 codes). Each decision is therefore
+# a whole-ADC run from reset that stops a quarter cycle after that edge and
+# reads slice 9's line, with slice 8's line high to show that the second
+# trial has begun. The same sample's bare comparator is trimmed first, as the
+# adc bench does, for comparison.
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import adc as whole                                            # noqa: E402
+from alder import adc, bench, ngspice, trim                     # noqa: E402
+
+PORT_RESOLUTION = 20e-6    # bisection bracket at the ports (V), a hundredth of an LSB
+READ_AFTER = 0.25          # read slice 9 this share of a period after the decision edge
+
+
+# ------------------------------------------------------------------------------
+# One decision through the ports
+# ------------------------------------------------------------------------------
+
+class PortDecisions:
+    """decide(code, vd) -> DOUT[9] of the first conversion of VD with TRIM at
+    CODE, from one batch run of the whole ADC."""
+
+    def __init__(self, header, netlist, vdd, vref):
+        self.header, self.netlist = header, netlist
+        self.vdd, self.vref = vdd, vref
+        decision_edge = whole.FIRST_SAMPLE_EDGE + 1
+        self.read_at = whole.edge_time(decision_edge) + READ_AFTER * bench.PERIOD
+        self.stop = self.read_at + 2e-9
+        self.runs = 0
+
+    def decide(self, code, vd):
+        inputs = (f"DC {bench.INPUT_CM + vd / 2:.9f}", f"DC {bench.INPUT_CM - vd / 2:.9f}")
+        control = (f"meas tran msb_level find v(b9_l) at={self.read_at:.9e}\n"
+                   f"meas tran trial_level find v(b8_l) at={self.read_at:.9e}")
+        text = whole.deck(self.header, self.netlist, self.vdd, self.vref, code, self.stop,
+                          inputs=inputs, control=control, title="one DC input from reset",
+                          traces=("clk", "rst_n", "sample_l", "b9_l", "b8_l"))
+        log = ngspice.run(text, "port_decision")
+        levels = ngspice.figures(log, ("msb_level", "trial_level"))
+        self.runs += 1
+        if adc.rail_share(levels["trial_level"], self.vdd) != 1:
+            raise ngspice.SimulationError(
+                f"slice 8 reads {levels['trial_level']:.3f} V at {self.read_at * 1e9:.1f} ns: "
+                "the second trial has not begun")
+        decision = adc.rail_share(levels["msb_level"], self.vdd)
+        if decision is None:
+            raise ngspice.SimulationError(
+                f"slice 9 reads {levels['msb_level']:.3f} V at code {code}, "
+                f"{vd * 1e3:.4f} mV: not settled")
+        return decision
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def main():
+    vdd = float(ngspice.signoff_env("SIGNOFF_VDD"))
+    vref = float(ngspice.signoff_env("SIGNOFF_VREF"))
+    header, netlist = ngspice.header_and_netlist()
+    if not whole.LIBRARY.is_file():
+        raise ngspice.SimulationError(f"missing {whole.LIBRARY}; run make first")
+    half_lsb = adc.lsb(vref) / 2
+
+    comparator, bare = trim.trim_comparator(header, netlist, whole.ROOT)
+
+    ports = PortDecisions(header, netlist, vdd, vref)
+    result = trim.trim(ports.decide, input_offset=half_lsb, resolution=PORT_RESOLUTION)
+    low, high = result.bracket
+    if bare.code in result.residuals:
+        bare_residual = result.residuals[bare.code]
+    else:
+        boundary, _ = trim.trip_point(ports.decide, bare.code, half_lsb, PORT_RESOLUTION)
+        bare_residual = boundary - half_lsb
+
+    print("adc_trim: figures are from the schematic (transistor-level analog "
+          "blocks, register co-simulated)")
+    print(f"adc_trim: trim through the ports at Vd = +LSB/2 = {half_lsb * 1e3:.4f} mV")
+    print(f"bare_trim_code = {bare.code}")
+    print(f"bare_residual_mv = {bare.residuals[bare.code] * 1e3:.4f}")
+    print(f"port_trim_code = {result.code}")
+    print(f"port_bracket_low_code = {low}")
+    print(f"port_bracket_high_code = {high}")
+    print(f"port_residual_low_mv = {result.residuals[low] * 1e3:.4f}")
+    print(f"port_residual_high_mv = {result.residuals[high] * 1e3:.4f}")
+    print(f"port_offset_mv = {abs(result.residuals[result.code]) * 1e3:.4f}")
+    print(f"bare_code_port_offset_mv = {abs(bare_residual) * 1e3:.4f}")
+    print(f"port_decisions = {ports.runs}")
+    print(f"comparator_decisions = {comparator.runs}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, adc.MeasurementError, trim.TrimError) as error:
+        print(f"adc_trim: {error}", file=sys.stderr)
+        sys.exit(1)
