@@ -196,6 +196,7 @@ class Comparator:
         self.vdd = vdd
         self.temp = temp
         self.runs = 0
+        self.retries = 0
 
     def condition(self, vdd, temp):
         if temp != self.temp:
@@ -232,7 +233,19 @@ class Comparator:
         points, stop = self._clock(reset, evaluate)
         pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
         self.session.command(f"alter @vclk[pwl] = [ {pwl} ]")
-        self.session.command(f"tran {step:.3g} {stop:.6g} 0 {step:.3g}")
+        # An input within microvolts of the trip point can still stop the step
+        # control at the fast corner. The decision is then run again with a
+        # quarter of the largest step, which moves the time points off the
+        # failing one.
+        for largest in (step, step / 4):
+            try:
+                self.session.command(f"tran {largest:.3g} {stop:.6g} 0 {largest:.3g}")
+                break
+            except SimulationError as error:
+                if "timestep too small" not in str(error).lower() or largest < step:
+                    raise
+                self.session.command("destroy all")
+                self.retries += 1
         waves = [self.session.vector(name) for name in ("time", "lck", "comp")]
         self.session.command("destroy all")
         self.runs += 1

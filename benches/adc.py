@@ -232,6 +232,9 @@ def main():
     if not LIBRARY.is_file():
         raise ngspice.SimulationError(f"missing {LIBRARY}; run make first")
 
+    # The bare comparator's code holds for the whole ADC on nominal devices
+    # only. With mismatch the two decks draw different values, and the trim
+    # must run through the ports as in adc_trim.py.
     _, trimmed = trim.trim_comparator(header, netlist, ROOT)
     code = trimmed.code
     print(f"adc: trim code {code} from 27 C and 1.2 V at process "

@@ -125,7 +125,8 @@ def main():
     print(f"trim_step_mv = {step:.4f}")
     print(f"trip_after_0_mv = {after[0] * 1e3:.4f}")
     print(f"trip_after_1_mv = {after[1] * 1e3:.4f}")
-    print(f"Decisions simulated: {comparator.runs}")
+    print(f"Decisions simulated: {comparator.runs}, {comparator.retries} of them again "
+          "with a quarter of the step")
 
 
 if __name__ == "__main__":

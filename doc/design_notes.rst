@@ -62,6 +62,14 @@ and the fix that was taken.
    used 0.475 V. Both now take VCM from alder/bench.py, and the decks use
    0.475 V.
 
+2.4 Step control failing at the fast corner
+   With the shunt in place, three of twenty samples at the fast corner still
+   stopped with a step of 1e-22 s on a top plate near the trip point
+   (samples 6 and 19 in a trim decision, sample 11 in the memory check). A
+   decision that fails so is run again with a quarter of the largest step,
+   and the offset bench prints how many were. All twenty then finish, each
+   with at most one decision run again.
+
 3 Whole converter
 -----------------
 
@@ -93,3 +101,14 @@ and the fix that was taken.
    The transient's largest step defaulted to its 1 ns print step, and a run
    took 12 to 13 minutes at every corner. With steps of up to 5 ns the typical
    corner gave the same six codes, power and droop in 9 minutes.
+
+3.5 Mismatch draws follow the deck
+   On two mismatch samples at tt, the trim code of the bare comparator put
+   the whole ADC's 511/512 boundary 0.92 and 1.29 mV away from +LSB/2, while
+   the trim through the ports left 0.006 and 0.076 mV. On nominal devices
+   both procedures keep code 15 and differ by 0.11 mV. The kit draws each
+   device's mismatch in the order in which the deck lists the devices, so the
+   comparator of a deck of its own is not the comparator inside the whole
+   ADC. The adc bench trims the bare comparator only because its rows are
+   nominal, and any run of the whole ADC with mismatch must trim through the
+   ports (alder.trim.trim with input_offset = +LSB/2).

@@ -102,7 +102,7 @@ runs in section 2.
      - medium
      - The procedure takes an input offset, and on the ADC's ports it is run
        at Vd = +LSB/2 towards the 511/512 boundary.
-     - tests/test_trim.py; the adc_trim bench (``make adc-port-trim``)
+     - tests/test_trim.py; row port_trimmed_offset (bench adc_trim)
      - see 2
    * - S2
      - A single .noise deck sees only the preamplifier, because the latch has
@@ -129,4 +129,71 @@ with the change that followed.
      - Command
      - Result
      - Budget
-RUN_ROWS
+   * - R1
+     - ``make dac-tgate-tau`` (slow)
+     - gate 10.03 ns at its weakest input (VIN 0.585 V), 4.27 ns at mid-range; top switch 68.4 ns (101 ns before it was widened, design notes, section 3.3)
+     - gate at most 15 ns, top switch at most 90 ns
+   * - R1
+     - ``make dac-sample-step`` (slow)
+     - held error 0.0025 LSB after a 1.875 V step; loop 84.8 and 88.8 ns for the two sides (0.084 LSB and 125 ns before the widening)
+     - 0.1 LSB, each side half of it; loop at most 120 ns
+   * - R1
+     - ``make dac-driver-settle`` (slow)
+     - MSB step of 491 mV settles to 0.1 LSB in 24.1 ns rising and 28.2 ns falling
+     - within the 192 ns phase
+   * - R1, R7
+     - ``signoff sim adc --corner C`` at tt, slow and fast
+     - the six levels in the order 991, 31, 512, 255, 766, 511 read exactly at every corner
+     - 1 LSB at tt, 2 LSB at every corner
+   * - R2
+     - ``signoff sim latch_cm --corner C`` (nominal)
+     - decision at input common modes 0.28, 0.40, 0.58 and 0.77 V: 0.67, 0.72, 1.04 and 4.29 ns at tt; 0.43, 0.45, 0.54 and 0.96 ns at fast; 1.33, 1.54 and 4.05 ns at slow, where 0.77 V gives no decision within 20 mV (the preamp's output common mode there is 0.42 V). Latch offset at most 0.083 mV. The 20-sample runs (``make comparator-latch``) were not run
+     - decision well inside the 60 ns budget at the preamp's output common mode
+   * - R2
+     - ``signoff sim decision --corner slow``
+     - 1.29 ns at 1 mV beyond the trip point
+     - at most 60 ns
+   * - R3
+     - ``make comparator-preamp``
+     - gain at VCM 0.475 V: 7.72 slow, 8.22 tt, 8.31 fast; at slow 7.85 at 0.40 V, 7.63 at 0.55 V and 6.97 at 0.60 V; pair and tail VDS margins at slow 90 and 79 mV; output common mode 0.417, 0.532 and 0.638 V. VCM is set to 0.475 V
+     - VCM between 0.45 and 0.50 V on the flat part of the slow curve
+   * - R3
+     - ``make dac-topsw-leak`` (ff, 1.32 V, 85 C) and ``make dac-topsw-leak-low`` (ff, 1.08 V, 85 C)
+     - 1.02 and 0.99 fC lost in one cycle below VCM, 0.72 and 0.75 fC above it
+     - at most 2 fC (0.1 LSB on 10.24 pF)
+   * - R4
+     - ``python3 -m pytest tests/test_trim.py``; ``signoff sim offset --corner C`` (20 samples)
+     - all trim tests pass; held offset at most 0.43 mV at tt, 0.68 mV at slow and 0.93 mV at fast
+     - at most 1.5 mV
+   * - R5
+     - ``signoff sim adc --corner C``
+     - VREF droop at the decision edges at most 0.089 mV at tt, 0.098 mV at slow and 0.081 mV at fast
+     - well under 1 LSB (1.95 mV)
+   * - R6
+     - the trim_lsb_double fault in ``signoff run signoff/alder.toml``
+     - see the CI run; the model is not built
+     - trim_step fails under the fault
+   * - R7
+     - ``signoff sim logic``
+     - 0 failures over all 1024 codes, 0 unknowns after reset; the mem_misses_end fault fails the bench
+     - 0 failures
+   * - R8
+     - ``signoff sim offset --corner C``
+     - trip after a 0 and after a 1 differ by 0.005 mV or less at every corner on nominal devices
+     - well under the 1.2 mV of the failing case
+   * - R9
+     - ``make dac-clkgen-overlap`` (tt and slow)
+     - BS falls 1.08 ns after TS (slow 1.56 ns), EN rises 0.38 ns after BS falls (0.60 ns), and BS rises 1.13 ns after EN falls (1.63 ns); LCK follows CLK in 0.09 to 0.16 ns
+     - positive on both SAMPLE edges
+   * - R9
+     - ``signoff sim adc --corner C``
+     - COMP within 10 % of a rail at every register edge at all three corners; SAMPLE falls on schedule after RST_N is pulled low
+     - the bench fails otherwise
+   * - S1
+     - ``make adc-port-trim``; ``signoff sim adc_trim --corner tt``
+     - through DOUT at +LSB/2 the trim keeps code 15 on nominal devices and leaves 0.17 mV at the 511/512 boundary, and keeps codes 15 and 16 on samples 1 and 2 with 0.076 and 0.006 mV left. The bare comparator's code leaves 0.17 mV nominal, but 1.29 and 0.92 mV on the samples (design notes, section 3.5). Each trim takes 25 to 35 whole-ADC decisions of about 20 s
+     - at most 1.5 mV
+   * - S2
+     - ``signoff sim noise --corner tt``
+     - 0.121 mV rms: preamp 0.098 mV, latch 0.589 mV at its own input divided by the preamp's gain of 8.22 (0.072 mV)
+     - at most 0.4 mV rms

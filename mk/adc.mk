@@ -1,8 +1,8 @@
 # ==============================================================================
-# adc.mk : whole-ADC runs outside CI
+# adc.mk : whole-ADC runs while designing
 # ==============================================================================
-# The trim through the ADC's ports (design review S1) on the first two
-# mismatch samples at the typical corner, each decision a whole-ADC run.
+# The trim through the ADC's ports on the two mismatch samples of its row,
+# each decision a whole-ADC run.
 
 ADC_OUT := build/adc
 

@@ -78,12 +78,41 @@ Vd = VINP - VINN and LSB = 2 VREF / 1024 = 1.953 mV.
 
 ## 4 Results
 
-Each figure below names the command that made it and whether it comes from
-the schematic, an extracted layout or the model. No layout and no model exist
-yet, so every figure is schematic. The rows that are not met yet, and the
-parts not built yet, are listed in signoff/pending.
+The table lists every row of the specification with the worst figure of its
+runs, the command that made it and whether it comes from the schematic, an
+extracted layout or the model. No layout and no model exist yet. The rows not
+met yet and the parts not built yet are listed in signoff/pending. `signoff
+sim` stands for `signoff sim signoff/alder.toml`, and C for the corner (tt,
+slow and fast as the specification defines them).
 
-RESULTS_TABLE
+| Row                 | Limit                     | Result                                                 | Source    | Run                                  |
+|---------------------|---------------------------|--------------------------------------------------------|-----------|--------------------------------------|
+| code_error_typ      | at most 1 LSB, tt         | 0 LSB (six codes exact)                                | schematic | `make six-levels`                    |
+| code_error          | at most 2 LSB             | 0 LSB at tt, slow and fast                             | schematic | `signoff sim adc --corner C`         |
+| power               | at most 100 uW, tt        | 23.06 uW (16.10 slow, 34.31 fast)                      | schematic | `signoff sim adc --corner C`         |
+| offset_trimmed      | at most 1.5 mV            | 0.93 mV (fast, worst of 20), 0.43 tt, 0.68 slow        | schematic | `signoff sim offset --corner C`      |
+| port_trimmed_offset | at most 1.5 mV (own row)  | 0.17 mV nominal, 0.076 and 0.006 mV on samples 1 and 2 | schematic | `signoff sim adc_trim --corner tt`   |
+| trim_span           | at least 10 mV            | 10.39 mV (slow), 10.42 tt, 10.44 fast                  | schematic | `signoff sim offset --corner C`      |
+| trim_step           | at most 0.7 mV            | 0.685 mV (fast), 0.685 tt, 0.684 slow                  | schematic | `signoff sim offset --corner C`      |
+| noise               | at most 0.4 mV rms        | 0.121 mV rms, estimate                                 | schematic | `signoff sim noise --corner tt`      |
+| decision_time       | at most 60 ns, slow       | 1.29 ns                                                | schematic | `signoff sim decision --corner slow` |
+| offset_sigma        | at most 3 mV (stretch)    | 1.49 mV (fast, 20), 1.48 tt, 1.44 slow                 | schematic | `signoff sim offset --corner C`      |
+| sndr                | at least 57 dB            | not built (the model)                                  | none      | listed in signoff/pending            |
+| model_agreement     | at most 1 LSB             | not built (the model)                                  | none      | listed in signoff/pending            |
+| dnl                 | at most 0.5 LSB (stretch) | not built (the model)                                  | none      | listed in signoff/pending            |
+| logic_bench         | 0 failures                | 0 over all 1024 codes                                  | RTL       | `signoff sim logic`                  |
+| logic_reset         | 0 unknowns                | 0                                                      | RTL       | `signoff sim logic`                  |
+| route_violations    | 0                         | 0                                                      | routed    | `signoff sim flow`                   |
+| setup_slack_slow    | at least 0 ns             | 131.15 ns                                              | routed    | `signoff sim flow`                   |
+| hold_slack_slow     | at least 0 ns             | 0.369 ns                                               | routed    | `signoff sim flow`                   |
+| setup_slack_fast    | at least 0 ns             | 131.54 ns                                              | routed    | `signoff sim flow`                   |
+| hold_slack_fast     | at least 0 ns             | 0.095 ns                                               | routed    | `signoff sim flow`                   |
+
+The trim_span and trim_step rows are judged on nominal devices, as the
+specification gives them without samples. With mismatch, the largest step
+between adjacent codes lies between 0.70 and 1.13 mV over the 60 samples of
+the offset runs, while the held offset stays within its row. The whole-ADC
+run takes about 8 minutes a corner on one thread.
 
 ## 5 Offset trim on the tester
 
@@ -96,6 +125,13 @@ boundary lies nearer to +LSB/2. The procedure is `alder.trim.trim` with
 `input_offset` set to +LSB/2. At the comparator's own pins the offset bench
 runs the same procedure with `input_offset` at 0. Trimming at Vd = 0 through
 DOUT would leave about half an LSB of offset.
+
+The adc_trim bench runs this procedure on the whole ADC, each decision a
+transient of the transistor-level converter from reset. It keeps code 15 on
+nominal devices with 0.17 mV left at the boundary, as the bare comparator's
+trim does. On mismatch samples only the trim through the ports is valid,
+because a deck of the comparator alone draws other mismatch values than the
+same comparator inside the ADC.
 
 ## 6 Building and testing
 
