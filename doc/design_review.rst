@@ -170,12 +170,12 @@ with the change that followed.
      - VREF droop at the decision edges at most 0.089 mV at tt, 0.098 mV at slow and 0.081 mV at fast
      - well under 1 LSB (1.95 mV)
    * - R6
-     - the trim_lsb_double fault in ``signoff run signoff/alder.toml``
-     - see the CI run; the model is not built
+     - ``signoff run signoff/alder.toml --only faults``
+     - under the trim_lsb_double fault trim_step reads 1.367 to 1.370 mV at the three corners and fails, so the fault is caught; the model is not built
      - trim_step fails under the fault
    * - R7
      - ``signoff sim logic``
-     - 0 failures over all 1024 codes, 0 unknowns after reset; the mem_misses_end fault fails the bench
+     - 0 failures over all 1024 codes, 0 unknowns after reset; under the mem_misses_end fault the bench reports 6652 failures (``signoff run signoff/alder.toml --only faults``)
      - 0 failures
    * - R8
      - ``signoff sim offset --corner C``

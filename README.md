@@ -149,6 +149,6 @@ Two commands do all the set-up on a fresh machine.
 | `make check`      | builds everything, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 
 CI runs .ci/run, which installs what it needs and calls `make check`.
-Longer runs are make targets outside CI (`make comparator-review`,
-`make dac-benches`, `make comparator-crossings`), and their results are kept
-in doc/design_review.rst.
+Block runs are make targets outside CI (`make comparator-review`,
+`make dac-benches`, `make adc-port-trim`), and their results are kept in the
+design review, section 2. `make comparator-crossings` has not been run yet.
