@@ -149,6 +149,10 @@ Two commands do all the set-up on a fresh machine.
 | `make check`      | builds everything, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 
 CI runs .ci/run, which installs what it needs and calls `make check`.
+From a clean clone with an empty HOME it took 23 min 41 s on 8 cores and
+ended with SIGNOFF OPEN (the specification rows 23 min, the planted faults
+35 s). The open rows are sndr and model_agreement, both waiting for the
+model.
 Block runs are make targets outside CI (`make comparator-review`,
 `make dac-benches`, `make adc-port-trim`), and their results are kept in the
 design review, section 2. `make comparator-crossings` has not been run yet.
