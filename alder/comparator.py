@@ -9,11 +9,11 @@ from pathlib import Path
 
 from alder.bench import VCM
 from alder.ngspice import FATAL, SimulationError
+from alder.trim import TrimError, read_decision
 
 # ngspice capitalises some fatal messages ("Timestep too small"), so the log
 # patterns are matched without case here.
 FATAL_ANY_CASE = re.compile(FATAL.pattern, re.M | re.I)
-from alder.trim import TrimError, read_decision
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 

@@ -190,7 +190,7 @@ with the change that followed.
      - COMP within 10 % of a rail at every register edge at all three corners; SAMPLE falls on schedule after RST_N is pulled low
      - the bench fails otherwise
    * - S1
-     - ``make adc-port-trim``; ``signoff sim adc_trim --corner tt``
+     - ``signoff sim adc_trim --corner tt`` (nominal) and with ``--samples 2``
      - through DOUT at +LSB/2 the trim keeps code 15 on nominal devices and leaves 0.17 mV at the 511/512 boundary, and keeps codes 15 and 16 on samples 1 and 2 with 0.076 and 0.006 mV left. The bare comparator's code leaves 0.17 mV nominal, but 1.29 and 0.92 mV on the samples (design notes, section 3.5). Each trim takes 25 to 35 whole-ADC decisions of about 20 s
      - at most 1.5 mV
    * - S2

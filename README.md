@@ -91,7 +91,7 @@ slow and fast as the specification defines them).
 | code_error          | at most 2 LSB             | 0 LSB at tt, slow and fast                             | schematic | `signoff sim adc --corner C`         |
 | power               | at most 100 uW, tt        | 23.06 uW (16.10 slow, 34.31 fast)                      | schematic | `signoff sim adc --corner C`         |
 | offset_trimmed      | at most 1.5 mV            | 0.93 mV (fast, worst of 20), 0.43 tt, 0.68 slow        | schematic | `signoff sim offset --corner C`      |
-| port_trimmed_offset | at most 1.5 mV (own row)  | 0.17 mV nominal, 0.076 and 0.006 mV on samples 1 and 2 | schematic | `signoff sim adc_trim --corner tt`   |
+| port_trimmed_offset | at most 1.5 mV (own row)  | 0.17 mV nominal, 0.076 and 0.006 mV on samples 1 and 2 | schematic | `signoff sim adc_trim --corner tt`, also with `--samples 2` |
 | trim_span           | at least 10 mV            | 10.39 mV (slow), 10.42 tt, 10.44 fast                  | schematic | `signoff sim offset --corner C`      |
 | trim_step           | at most 0.7 mV            | 0.685 mV (fast), 0.685 tt, 0.684 slow                  | schematic | `signoff sim offset --corner C`      |
 | noise               | at most 0.4 mV rms        | 0.121 mV rms, estimate                                 | schematic | `signoff sim noise --corner tt`      |
@@ -112,7 +112,8 @@ The trim_span and trim_step rows are judged on nominal devices, as the
 specification gives them without samples. With mismatch, the largest step
 between adjacent codes lies between 0.70 and 1.13 mV over the 60 samples of
 the offset runs, while the held offset stays within its row. The whole-ADC
-run takes about 8 minutes a corner on one thread.
+run (`signoff sim adc --corner C`) takes about 8 minutes a corner on one
+thread.
 
 ## 5 Offset trim on the tester
 
@@ -127,9 +128,9 @@ runs the same procedure with `input_offset` at 0. Trimming at Vd = 0 through
 DOUT would leave about half an LSB of offset.
 
 The adc_trim bench runs this procedure on the whole ADC, each decision a
-transient of the transistor-level converter from reset. It keeps code 15 on
-nominal devices with 0.17 mV left at the boundary, as the bare comparator's
-trim does. On mismatch samples only the trim through the ports is valid,
+transient of the transistor-level converter from reset. On the schematic
+(`signoff sim adc_trim --corner tt`) it keeps code 15 on nominal devices
+with 0.17 mV left at the boundary, as the bare comparator's trim does. On mismatch samples only the trim through the ports is valid,
 because a deck of the comparator alone draws other mismatch values than the
 same comparator inside the ADC.
 
@@ -154,5 +155,5 @@ ended with SIGNOFF OPEN (the specification rows 23 min, the planted faults
 35 s). The open rows are sndr and model_agreement, both waiting for the
 model.
 Block runs are make targets outside CI (`make comparator-review`,
-`make dac-benches`, `make adc-port-trim`), and their results are kept in the
-design review, section 2. `make comparator-crossings` has not been run yet.
+`make dac-benches`), and their results are kept in the design review,
+section 2. `make comparator-crossings` has not been run yet.
