@@ -5,7 +5,8 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/alder.toml
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -51,8 +52,18 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# The configurations run side by side, because the converter's last minutes
+# are two single-thread port-trim runs. Each log is printed whole when all
+# have ended, and make fails if any configuration failed.
+
 signoff: all
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@mkdir -p build/logs; pids=""; status=0; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: setup test pending signoff
 
@@ -61,9 +72,13 @@ check: setup test pending signoff
 # ------------------------------------------------------------------------------
 
 .PHONY: setup six-levels
-setup: build/.setup
-build/.setup: requirements.txt
+# Debian's own python3 refuses pip outside a virtual environment (PEP 668), so
+# pytest and every Python bench run from one under build/.
+
+setup: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
 	@mkdir -p build
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 

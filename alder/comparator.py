@@ -3,19 +3,22 @@
 # ==============================================================================
 
 import ctypes
+import math
 import os
 import re
 from pathlib import Path
 
 from alder.bench import VCM
 from alder.ngspice import FATAL, SimulationError
-from alder.trim import TrimError, read_decision
+from alder.ngspice import run as ngspice_run
+from alder.trim import TrimError, trim
 
 # ngspice capitalises some fatal messages ("Timestep too small"), so the log
 # patterns are matched without case here.
 FATAL_ANY_CASE = re.compile(FATAL.pattern, re.M | re.I)
 
 LIBRARY = "/usr/local/lib/libngspice.so"
+RAIL_SHARE = 0.1           # a settled COMP lies this share of VDD from a rail
 
 # ------------------------------------------------------------------------------
 # Bench conditions
@@ -23,7 +26,6 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 
 TOP_CAP = "10.24p"        # one DAC array seen from its top plate
 TOP_RES = 100             # source resistance into each top plate (ohm)
-PIN_RES = 1000            # source resistance of the trim pins (ohm)
 CLOCK_RES = 50            # clock source resistance (ohm)
 EDGE = 0.5e-9             # clock edge (s)
 RESET = 10e-9             # latch reset phase, LCK high (s)
@@ -31,6 +33,58 @@ EVALUATE = 10e-9          # latch evaluation phase, LCK low (s)
 STEP = 0.1e-9             # largest transient step (s)
 
 TRIM_BITS = 5
+UNITS = 2 ** TRIM_BITS - 1
+
+COMPARATOR_LEVEL = "spice/alder_comparator.spice"
+DECODER_LEVEL = "build/cosim/alder_trim_decoder.spice"
+LINES = ([f"th{unit}" for unit in range(1, UNITS + 1)]
+         + [f"thb{unit}" for unit in range(1, UNITS + 1)])
+
+
+# ------------------------------------------------------------------------------
+# Decision of one run from its waveforms
+# ------------------------------------------------------------------------------
+
+def read_decision(time, lck, comp, vdd, evaluation=2):
+    """COMP at the end of the EVALUATION-th complete evaluation (LCK low) of a
+    run. Only an evaluation that follows a reset phase counts, so a run whose
+    clock starts in evaluation has its first, partial phase ignored. COMP must
+    sit within RAIL_SHARE of a rail there."""
+    if not (len(time) == len(lck) == len(comp)) or len(time) < 2:
+        raise TrimError("decision waveforms are missing or of unequal length")
+    if not vdd > 0:
+        raise TrimError(f"supply {vdd} is not positive")
+    for name, values in (("time", time), ("LCK", lck), ("COMP", comp)):
+        if any(not math.isfinite(value) for value in values):
+            raise TrimError(f"{name} holds a value that is not finite")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise TrimError("time does not increase")
+
+    half = vdd / 2
+    seen_reset = False
+    count = 0
+    end = None
+    for index, level in enumerate(lck):
+        high = level > half
+        if high:
+            if count == evaluation and end is not None:
+                break
+            seen_reset = True
+            continue
+        if seen_reset:
+            count += 1
+            seen_reset = False
+        if count == evaluation:
+            end = index
+    if end is None:
+        raise TrimError(f"the run holds fewer than {evaluation} evaluations after a reset")
+
+    value = comp[end]
+    if value > (1 - RAIL_SHARE) * vdd:
+        return 1
+    if value < RAIL_SHARE * vdd:
+        return 0
+    raise TrimError(f"COMP is {value:.3f} V at the end of evaluation {evaluation}: not settled")
 
 
 class _VectorInfo(ctypes.Structure):
@@ -133,6 +187,60 @@ class Session:
 
 
 # ------------------------------------------------------------------------------
+# Trim decoder
+# ------------------------------------------------------------------------------
+
+def decoder_deck(root, vdd=1.2):
+    """The synthesised decoder's XSPICE gates at every code, one operating
+    point a code."""
+    lines = ["* alder trim decoder at every code", f".param vdd={vdd}",
+             f".include {Path(root, DECODER_LEVEL)}", f"VDD vdd 0 {vdd}"]
+    lines += [f"VT{bit} t{bit} 0 0" for bit in range(TRIM_BITS)]
+    ordered = [f"th{unit}" for unit in range(UNITS, 0, -1)] + \
+              [f"thb{unit}" for unit in range(UNITS, 0, -1)]
+    lines.append("XDEC t4 t3 t2 t1 t0 " + " ".join(ordered) + " vdd 0 alder_trim_decoder")
+    lines += [f"R{line} {line} 0 1meg" for line in LINES]
+    lines.append(".control")
+    for code in range(2 ** TRIM_BITS):
+        lines += [f"alter vt{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
+        lines += ["op", f"echo decoded {code} " + " ".join(f"$&v({line})" for line in LINES)]
+        # XSPICE gates keep stale levels after a transient or a sweep, but
+        # not after an operating point, which is all this deck runs.
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decoder_bits(log, vdd=1.2):
+    """{code: {line: 0 or 1}} from the decoder deck's log. Every code must
+    decode to the thermometer, TH[k] high for every code from k up, and THB
+    its complement."""
+    table = {}
+    for match in re.finditer(r"^decoded (\d+) (.*)$", log, re.M):
+        levels = [float(word) for word in match.group(2).split()]
+        if len(levels) != len(LINES):
+            raise SimulationError(f"decoder gave {len(levels)} lines at code {match.group(1)}")
+        bits = {}
+        for line, level in zip(LINES, levels):
+            if RAIL_SHARE * vdd < level < (1 - RAIL_SHARE) * vdd:
+                raise SimulationError(f"decoder line {line} sits at {level:.3f} V")
+            bits[line] = int(level > vdd / 2)
+        table[int(match.group(1))] = bits
+    if sorted(table) != list(range(2 ** TRIM_BITS)):
+        raise SimulationError(f"decoder gave {len(table)} of {2 ** TRIM_BITS} codes")
+    for code, bits in table.items():
+        for unit in range(1, UNITS + 1):
+            if bits[f"th{unit}"] != (code >= unit) or bits[f"thb{unit}"] != (code < unit):
+                raise SimulationError(f"decoder line {unit} is wrong at code {code}")
+    return table
+
+
+def decode_all(root, vdd=1.2):
+    """Runs the decoder deck in the bench's folder and returns its table."""
+    log = ngspice_run(decoder_deck(root, vdd), "trim_decoder")
+    return decoder_bits(log, vdd)
+
+
+# ------------------------------------------------------------------------------
 # Comparator bench deck
 # ------------------------------------------------------------------------------
 
@@ -143,7 +251,10 @@ VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=", re.I)
 def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
     """Deck lines of the comparator between two 10.24 pF top plates. The
     header's own .temp and vdd are replaced, because the session moves
-    between the trim condition and the corner's own."""
+    between the trim condition and the corner's own. The trim lines are
+    sources that the session sets from the decoder's own run (decode_all):
+    they are static, and XSPICE gates in the transient would double its time
+    and go stale after the first."""
     lines = ["* alder comparator decisions"]
     for line in header.splitlines():
         if TEMP_LINE.match(line) or VDD_LINE.match(line):
@@ -152,7 +263,7 @@ def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
     lines.append(f".temp {temp}")
     lines.append(f".param vdd={vdd}")
     lines.extend(netlist.splitlines())
-    lines.append(f".include {Path(root, 'spice', 'alder_comparator.spice')}")
+    lines.append(f".include {Path(root, COMPARATOR_LEVEL)}")
     lines += [
         f"VSUP vdd 0 dc {vdd}",
         f"VTOPP srcp 0 dc {VCM} pwl(0 {VCM} 1 {VCM})",
@@ -162,12 +273,11 @@ def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
         f"CTOPP topp 0 {TOP_CAP}",
         f"CTOPN topn 0 {TOP_CAP}",
     ]
-    for bit in range(TRIM_BITS):
-        lines += [f"VT{bit} tsrc{bit} 0 dc 0", f"RT{bit} tsrc{bit} t{bit} {PIN_RES}"]
+    lines += [f"V{line} {line} 0 dc 0" for line in LINES]
     lines += [
         f"VCLK csrc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})",
         f"RCLK csrc lck {CLOCK_RES}",
-        "XDUT topp topn lck t4 t3 t2 t1 t0 comp vdd 0 alder_comparator",
+        "XDUT topp topn lck " + " ".join(LINES) + " comp vdd 0 alder_comparator",
         # An input within microvolts of the trip point leaves the latch
         # metastable, and without a shunt on every node the step control
         # then fails. 1 Tohm moves no node by a measurable amount.
@@ -189,12 +299,14 @@ class Comparator:
     threshold). Each decision is one transient that starts in the latch's
     reset phase and reads COMP at the end of its second evaluation."""
 
-    def __init__(self, header, netlist, root, vdd=1.2, temp=27, session=None):
+    def __init__(self, header, netlist, root, vdd=1.2, temp=27, session=None, decoder=None):
+        self.decoder = decoder or decode_all(root, vdd)
         self.session = session or Session()
         self.session.load(comparator_deck(header, netlist, root, vdd, temp))
         self.session.command("save v(comp) v(lck)")
         self.vdd = vdd
         self.temp = temp
+        self.code = None
         self.runs = 0
         self.retries = 0
 
@@ -204,6 +316,14 @@ class Comparator:
             self.temp = temp
         self.session.command(f"alter vsup dc={vdd}")
         self.vdd = vdd
+        if self.code is not None:
+            self._lines(self.code)
+
+    def _lines(self, code):
+        """The trim lines of CODE from the decoder's run, at the supply."""
+        for line, bit in self.decoder[code].items():
+            self.session.command(f"alter v{line} dc={self.vdd * bit}")
+        self.code = code
 
     def _clock(self, reset, evaluate):
         high, low, edge = self.vdd, 0.0, EDGE
@@ -222,9 +342,8 @@ class Comparator:
         if not 0 <= code < 2 ** TRIM_BITS or int(code) != code:
             raise ValueError(f"trim code {code} is outside 0 to {2 ** TRIM_BITS - 1}")
         first = volts if first is None else first
-        for bit in range(TRIM_BITS):
-            level = self.vdd if (int(code) >> bit) & 1 else 0.0
-            self.session.command(f"alter vt{bit} dc={level}")
+        if int(code) != self.code:
+            self._lines(int(code))
         # The first evaluation sees FIRST, and the input moves to VOLTS as the
         # second reset phase begins.
         move = reset + evaluate + EDGE
@@ -255,3 +374,16 @@ class Comparator:
             raise SimulationError(f"code {code}, input {volts * 1e3:.4f} mV: {error}") from error
 
 
+# ------------------------------------------------------------------------------
+# Trim of the bare comparator
+# ------------------------------------------------------------------------------
+
+def trim_comparator(header, netlist, root, vdd=1.2, temp=27, comparator=None):
+    """Trim the transistor comparator in its own ngspice session at VDD and
+    TEMP (the trim condition, 27 C and 1.2 V) with the process and mismatch
+    of HEADER. Returns (comparator, TrimResult); the comparator's session keeps
+    the mismatch draw for checks of the held code. A process holds one
+    session."""
+    comparator = comparator or Comparator(header, netlist, root, vdd=vdd, temp=temp)
+    comparator.condition(vdd, temp)
+    return comparator, trim(comparator.decide)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# trim.py : comparator offset trim search and decision reading
+# trim.py : comparator offset trim search
 # ==============================================================================
 
 import math
@@ -9,7 +9,6 @@ CODES = 32                 # 5-bit offset-binary trim
 RESOLUTION = 5e-6          # bisection stops at this bracket width (V)
 BRACKET = 1.5e-3           # first half-width of a bisection around its guess (V)
 WIDEST = 40e-3             # a bisection widens its bracket up to this half-width (V)
-RAIL_SHARE = 0.1           # a settled COMP lies this share of VDD from a rail
 
 
 class TrimError(RuntimeError):
@@ -23,52 +22,6 @@ class TrimResult:
     residuals: dict                    # trip point less the input offset, per bracketing code (V)
     sweep: dict = field(default_factory=dict)   # decisions at the input offset, per code
     decisions: int = 0
-
-
-# ------------------------------------------------------------------------------
-# Decision of one run from its waveforms
-# ------------------------------------------------------------------------------
-
-def read_decision(time, lck, comp, vdd, evaluation=2):
-    """COMP at the end of the EVALUATION-th complete evaluation (LCK low) of a
-    run. Only an evaluation that follows a reset phase counts, so a run whose
-    clock starts in evaluation has its first, partial phase ignored. COMP must
-    sit within RAIL_SHARE of a rail there."""
-    if not (len(time) == len(lck) == len(comp)) or len(time) < 2:
-        raise TrimError("decision waveforms are missing or of unequal length")
-    if not vdd > 0:
-        raise TrimError(f"supply {vdd} is not positive")
-    for name, values in (("time", time), ("LCK", lck), ("COMP", comp)):
-        if any(not math.isfinite(value) for value in values):
-            raise TrimError(f"{name} holds a value that is not finite")
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise TrimError("time does not increase")
-
-    half = vdd / 2
-    seen_reset = False
-    count = 0
-    end = None
-    for index, level in enumerate(lck):
-        high = level > half
-        if high:
-            if count == evaluation and end is not None:
-                break
-            seen_reset = True
-            continue
-        if seen_reset:
-            count += 1
-            seen_reset = False
-        if count == evaluation:
-            end = index
-    if end is None:
-        raise TrimError(f"the run holds fewer than {evaluation} evaluations after a reset")
-
-    value = comp[end]
-    if value > (1 - RAIL_SHARE) * vdd:
-        return 1
-    if value < RAIL_SHARE * vdd:
-        return 0
-    raise TrimError(f"COMP is {value:.3f} V at the end of evaluation {evaluation}: not settled")
 
 
 # ------------------------------------------------------------------------------
@@ -213,15 +166,3 @@ def trim_range(shifts, codes=CODES):
     step = max(abs(shifts[code + 1] - shifts[code]) for code in range(codes - 1))
     return span, step
 
-
-def trim_comparator(header, netlist, root, vdd=1.2, temp=27, comparator=None):
-    """Trim the transistor comparator in its own ngspice session at VDD and
-    TEMP (the trim condition, 27 C and 1.2 V) with the process and mismatch
-    of HEADER. Returns (comparator, TrimResult); the comparator's session keeps
-    the mismatch draw for checks of the held code. A process holds one
-    session."""
-    from alder.comparator import Comparator
-
-    comparator = comparator or Comparator(header, netlist, root, vdd=vdd, temp=temp)
-    comparator.condition(vdd, temp)
-    return comparator, trim(comparator.decide)

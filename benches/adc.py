@@ -10,12 +10,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from alder import adc, bench, ngspice, trim  # noqa: E402
+from alder import adc, bench, comparator, ngspice, trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "cosim" / "alder_sar_cosim.so"
-LEVELS = ("spice/alder_dac_side.spice",
-          "spice/alder_comparator.spice", "spice/alder_adc.spice")
+LEVELS = ("spice/alder_dac_side.spice", "spice/alder_comparator.spice",
+          "build/cosim/alder_trim_decoder.spice", "spice/alder_comparator_decoded.spice",
+          "spice/alder_adc.spice")
 
 RESET_LOW = (5e-9, 60e-9)
 FIRST_EDGE = 0.5 * bench.PERIOD
@@ -151,7 +152,7 @@ AOBS [eoc_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout
 * nodes start charged because their decoupling takes microseconds.
 
 .ic v(vref)={vref} v(vcm)={bench.VCM} v(vinp)={bench.INPUT_CM} v(vinn)={bench.INPUT_CM}
-+ v(xadc.comp)=0 v(xadc.xcmp.xlatch.compb)={vdd}
++ v(xadc.comp)=0 v(xadc.xcmp.xcmp.xlatch.compb)={vdd}
 
 * Steps of up to 5 ns between edges give the figures of 1 ns steps at tt in
 * two thirds of the time.
@@ -235,7 +236,7 @@ def main():
     # The bare comparator's code holds for the whole ADC on nominal devices
     # only. With mismatch the two decks draw different values, and the trim
     # must run through the ports as in adc_trim.py.
-    _, trimmed = trim.trim_comparator(header, netlist, ROOT)
+    _, trimmed = comparator.trim_comparator(header, netlist, ROOT)
     code = trimmed.code
     print(f"adc: trim code {code} from 27 C and 1.2 V at process "
           f"{os.environ.get('SIGNOFF_PROCESS', '?')}")

@@ -20,6 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import adc as whole                                            # noqa: E402
 from alder import adc, bench, ngspice, trim                     # noqa: E402
+from alder.comparator import trim_comparator                    # noqa: E402
 
 PORT_RESOLUTION = 20e-6    # bisection bracket at the ports (V), a hundredth of an LSB
 READ_AFTER = 0.25          # read slice 9 this share of a period after the decision edge
@@ -75,7 +76,7 @@ def main():
         raise ngspice.SimulationError(f"missing {whole.LIBRARY}; run make first")
     half_lsb = adc.lsb(vref) / 2
 
-    comparator, bare = trim.trim_comparator(header, netlist, whole.ROOT)
+    comparator, bare = trim_comparator(header, netlist, whole.ROOT)
 
     ports = PortDecisions(header, netlist, vdd, vref)
     result = trim.trim(ports.decide, input_offset=half_lsb, resolution=PORT_RESOLUTION)

@@ -11,6 +11,8 @@ alder comparator decision time at 1 mV beyond the trip point
 * Include
 * ------------------------------------------------------------------------------
 .include spice/alder_comparator.spice
+.include build/cosim/alder_trim_decoder.spice
+.include spice/alder_comparator_decoded.spice
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -44,7 +46,7 @@ RT0   t0 0 1k
 * ------------------------------------------------------------------------------
 * DUT and load
 * ------------------------------------------------------------------------------
-XDUT  topp topn lck t4 t3 t2 t1 t0 comp vdd 0 alder_comparator
+XDUT  topp topn lck t4 t3 t2 t1 t0 comp vdd 0 alder_comparator_decoded
 XLOAD compb comp vdd 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
@@ -52,17 +54,17 @@ XLOAD compb comp vdd 0 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * The SR latch has a metastable DC solution, so the operating point is steered
 * to COMP = 0.
-.nodeset v(comp)=0 v(xdut.xlatch.compb)={vdd}
+.nodeset v(comp)=0 v(xdut.xcmp.xlatch.compb)={vdd}
 
 * ------------------------------------------------------------------------------
 * NGSPICE control
 * ------------------------------------------------------------------------------
 .control
-save v(comp) v(lck) v(xdut.outp) v(xdut.outn) v(vdd) v(topn)
+save v(comp) v(lck) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(vdd) v(topn)
 
 * trip point
 dc vtopn 0.467 0.483 0.0001
-let balance = v(xdut.outp) - v(xdut.outn)
+let balance = v(xdut.xcmp.outp) - v(xdut.xcmp.outn)
 meas dc trip_v when balance=0
 let half = v(vdd)[0] / 2
 let tripmv = (trip_v - 0.475) * 1000

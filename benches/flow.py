@@ -92,8 +92,8 @@ def main():
     work = Path(directory)
     work.mkdir(parents=True, exist_ok=True)
     orfs = work / "orfs"
-    results = orfs / "results" / "ihp-sg13g2" / "alder_sar" / "base"
-    logs = orfs / "logs" / "ihp-sg13g2" / "alder_sar" / "base"
+    results = orfs / "results" / "ihp-sg13g2" / "alder_digital" / "base"
+    logs = orfs / "logs" / "ihp-sg13g2" / "alder_digital" / "base"
     platform = Path(flow_home) / "platforms" / "ihp-sg13g2" / "lib"
 
     try:
@@ -106,7 +106,7 @@ def main():
             environment = dict(os.environ, ALDER_CORNER=corner,
                                ALDER_ODB=str(results / "6_final.odb"),
                                ALDER_SPEF=str(results / "6_final.spef"),
-                               ALDER_SDC=str(ROOT / "flow" / "alder_sar.sdc"),
+                               ALDER_SDC=str(ROOT / "flow" / "alder_digital.sdc"),
                                ALDER_LIB=str(platform / liberty))
             log = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                        str(ROOT / "flow" / "report.tcl")],
@@ -117,7 +117,7 @@ def main():
         return 1
 
     slow, fast = reports
-    print("routed register: OpenROAD flow on sg13g2_stdcell, 5% derate (layout)")
+    print("routed register and trim decoder: OpenROAD flow on sg13g2_stdcell, 5% derate (layout)")
     print(f"violations = {violations(drc_errors, reports)}")
     print(f"setup_slack_slow_ns = {slow['setup_slack_ns']:.4f}")
     print(f"hold_slack_slow_ns = {slow['hold_slack_ns']:.4f}")

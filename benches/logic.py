@@ -18,6 +18,9 @@ BENCH_SUMMARY = re.compile(
     r"^alder_sar bench: (\d+) conversions, (\d+) checks, (\d+) failed$", re.M)
 RESET_SUMMARY = re.compile(
     r"^alder_sar reset test: (\d+) checks, (\d+) unknown output bits$", re.M)
+DECODER_SUMMARY = re.compile(
+    r"^alder_trim_decoder bench: (\d+) codes, (\d+) checks, (\d+) failed$", re.M)
+TRIM_CODES = 32
 
 
 class BenchError(RuntimeError):
@@ -59,6 +62,17 @@ def reset_unknowns(log):
     return unknowns
 
 
+def decoder_failures(log):
+    """Failed checks of the Icarus trim decoder bench, from its summary line."""
+    codes, checks, failed = only_match(DECODER_SUMMARY, log, "decoder bench")
+    if codes != TRIM_CODES or checks != 2 * TRIM_CODES * (TRIM_CODES - 1):
+        raise BenchError(f"decoder bench checked {codes} codes with {checks} checks")
+    reported = log.count("FAIL ")
+    if failed != reported:
+        raise BenchError(f"decoder bench reports {failed} failed but prints {reported} failures")
+    return failed
+
+
 # ------------------------------------------------------------------------------
 # Builds and runs
 # ------------------------------------------------------------------------------
@@ -93,6 +107,15 @@ def reset_test(work):
     return run(["vvp", "-n", str(image)], work / "reset_test.log", work)
 
 
+def decoder_bench(work):
+    image = work / "alder_trim_decoder_tb.vvp"
+    sources = [str(ROOT / path) for path in ["rtl/alder_trim_decoder.sv",
+                                             "tb/alder_trim_decoder_tb.sv"]]
+    run(["iverilog", "-g2012", "-Wall", "-s", "alder_trim_decoder_tb", "-o", str(image)]
+        + sources, work / "decoder_build.log", work)
+    return run(["vvp", "-n", str(image)], work / "decoder_bench.log", work)
+
+
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
@@ -101,13 +124,17 @@ def main():
     work = Path(directory)
     work.mkdir(parents=True, exist_ok=True)
     try:
-        failures = bench_failures(register_bench(work))
+        register = bench_failures(register_bench(work))
+        decoder = decoder_failures(decoder_bench(work))
         unknowns = reset_unknowns(reset_test(work))
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1
     print("register bench: Verilator, 1024 codes in consecutive conversions (RTL)")
-    print(f"failures = {failures}")
+    print(f"register_failures = {register}")
+    print("decoder bench: Icarus, all 32 trim codes against the thermometer (RTL)")
+    print(f"decoder_failures = {decoder}")
+    print(f"failures = {register + decoder}")
     print("reset test: Icarus, every flop unknown before RST_N (RTL)")
     print(f"reset_unknowns = {unknowns}")
     return 0

@@ -19,6 +19,8 @@ alder comparator input-referred noise estimate from .noise
 * Include
 * ------------------------------------------------------------------------------
 .include spice/alder_comparator.spice
+.include build/cosim/alder_trim_decoder.spice
+.include spice/alder_comparator_decoded.spice
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -56,7 +58,7 @@ RT0   t0 0 1k noisy=0
 * ------------------------------------------------------------------------------
 * DUT and load
 * ------------------------------------------------------------------------------
-XDUT  topp topn lck t4 t3 t2 t1 t0 comp vdd 0 alder_comparator
+XDUT  topp topn lck t4 t3 t2 t1 t0 comp vdd 0 alder_comparator_decoded
 XLOAD compb comp vdd 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
@@ -64,7 +66,7 @@ XLOAD compb comp vdd 0 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * The SR latch has a metastable DC solution, so the operating point is steered
 * to COMP = 0.
-.nodeset v(comp)=0 v(xdut.xlatch.compb)={vdd}
+.nodeset v(comp)=0 v(xdut.xcmp.xlatch.compb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Latch input stage copy
@@ -85,7 +87,7 @@ VSINN sinn  0 dc 0.45
 .control
 * preamp operating point and latch common mode
 op
-let common = (v(xdut.outp) + v(xdut.outn)) / 2
+let common = (v(xdut.xcmp.outp) + v(xdut.xcmp.outn)) / 2
 let half = v(vdd) / 2
 set common = "$&common"
 set half = "$&half"
@@ -96,8 +98,8 @@ echo "Preamp output common mode: $common V, latch copy drain $&drain V"
 
 * integration time
 tran 0.01n 80n
-meas tran tint_p_s trig v(lck) val=$half fall=1 targ v(xdut.xlatch.outp) val=0.35 rise=1
-meas tran tint_n_s trig v(lck) val=$half fall=1 targ v(xdut.xlatch.outn) val=0.35 rise=1
+meas tran tint_p_s trig v(lck) val=$half fall=1 targ v(xdut.xcmp.xlatch.outp) val=0.35 rise=1
+meas tran tint_n_s trig v(lck) val=$half fall=1 targ v(xdut.xcmp.xlatch.outn) val=0.35 rise=1
 let tint = tint_p_s
 if tint_n_s < tint_p_s
   let tint = tint_n_s
@@ -109,7 +111,7 @@ set tint_ns = "$&tint_ns"
 echo "Latch integration time: $tint_ns ns, noise bandwidth $bandwidth Hz"
 
 * 1: preamplifier
-noise v(xdut.outp, xdut.outn) vtopn dec 20 1k 100G
+noise v(xdut.xcmp.outp, xdut.xcmp.outn) vtopn dec 20 1k 100G
 let gain = abs(noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0])
 set gain = "$&gain"
 let preamp = noise2.onoise_total / $gain

@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alder import ngspice                                      # noqa: E402
-from alder.comparator import VCM, Comparator                   # noqa: E402
+from alder.comparator import COMPARATOR_LEVEL, LINES, VCM, Comparator, decode_all  # noqa: E402
 from alder.trim import CODES, TrimError, trim, trim_range, trip_point  # noqa: E402
 
 TRIM_VDD = 1.2
@@ -19,6 +19,9 @@ MEMORY_RESET = 192e-9      # reset phase of the memory check, as in the ADC (s)
 MEMORY_STEP = 0.5e-9       # largest transient step of the memory check (s)
 DC_SPAN = 14e-3            # preamp DC sweep, either side of zero (V)
 DC_STEP = 0.25e-3
+RESOLUTION = 20e-6         # bisection bracket, a 75th of the trimmed-offset limit (V)
+HELD_BRACKET = 0.5e-3      # first half-width around the 27 C residual at the corner (V)
+MEMORY_RESOLUTION = 5e-6   # bisection bracket of the memory check, nominal only (V)
 
 
 # ------------------------------------------------------------------------------
@@ -28,23 +31,21 @@ DC_STEP = 0.25e-3
 # with the latch in reset. The latch offset is the same at every code, so it
 # drops out of every difference taken here.
 
-def dc_deck(header, netlist, root):
+def dc_deck(header, netlist, root, decoder):
     lines = ["* alder trim shift per code"]
     lines += [line for line in header.splitlines()
               if not line.lower().startswith((".temp", ".param vdd"))]
     lines += [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}", netlist,
-              f".include {Path(root, 'spice', 'alder_comparator.spice')}",
+              f".include {Path(root, COMPARATOR_LEVEL)}",
               f"VSUP vdd 0 dc {TRIM_VDD}",
               f"VTOPN topn 0 dc {VCM}",
               f"VTOPP topp 0 dc {VCM}",
               f"VCLK lck 0 dc {TRIM_VDD}"]
-    lines += [f"VT{bit} t{bit} 0 dc 0" for bit in range(5)]
-    lines += ["XDUT topp topn lck t4 t3 t2 t1 t0 comp vdd 0 alder_comparator",
+    lines += [f"V{line} {line} 0 dc 0" for line in LINES]
+    lines += ["XDUT topp topn lck " + " ".join(LINES) + " comp vdd 0 alder_comparator",
               ".control"]
     for code in range(CODES):
-        for bit in range(5):
-            level = TRIM_VDD if (code >> bit) & 1 else 0
-            lines.append(f"alter vt{bit} dc={level}")
+        lines += [f"alter v{line} dc={TRIM_VDD * bit}" for line, bit in decoder[code].items()]
         lines += [f"dc vtopn {VCM - DC_SPAN:.6f} {VCM + DC_SPAN:.6f} {DC_STEP:.6f}",
                   "let balance = v(xdut.outp) - v(xdut.outn)",
                   f"meas dc crossing when balance=0",
@@ -55,8 +56,8 @@ def dc_deck(header, netlist, root):
     return "\n".join(lines) + "\n"
 
 
-def shifts_per_code(header, netlist, root):
-    log = ngspice.run(dc_deck(header, netlist, root), "trim_shift")
+def shifts_per_code(header, netlist, root, decoder):
+    log = ngspice.run(dc_deck(header, netlist, root, decoder), "trim_shift")
     shifts = {}
     for line in log.splitlines():
         words = line.split()
@@ -78,41 +79,56 @@ def main():
     vdd = float(ngspice.signoff_env("SIGNOFF_VDD"))
     temp = float(ngspice.signoff_env("SIGNOFF_TEMP"))
 
-    shifts = shifts_per_code(header, netlist, root)
+    decoder = decode_all(root, TRIM_VDD)
+    shifts = shifts_per_code(header, netlist, root, decoder)
     span, step = trim_range(shifts)
+    # The search takes its direction from the end codes, so a swapped trim
+    # would pass every row; a higher code must raise the threshold.
+    if not shifts[CODES - 1] > shifts[0]:
+        raise ngspice.SimulationError(f"the threshold falls from code 0 to code {CODES - 1} "
+                                      f"({shifts[0]:.3f} to {shifts[CODES - 1]:.3f} mV): trim polarity swapped")
 
     os.chdir(workdir)
-    comparator = Comparator(header, netlist, root, vdd=TRIM_VDD, temp=TRIM_TEMP)
-    result = trim(comparator.decide)
+    comparator = Comparator(header, netlist, root, vdd=TRIM_VDD, temp=TRIM_TEMP, decoder=decoder)
+    result = trim(comparator.decide, resolution=RESOLUTION)
     low, high = result.bracket
 
     # untrimmed offset at mid-scale, trim condition
+    # Each middle code's trip point is bisected around a guess from the kept
+    # code's residual and the DC shifts, which lies within a few tenths of a
+    # millivolt of it.
     middle = []
     for code in (CODES // 2 - 1, CODES // 2):
         if code in result.residuals:
             middle.append(result.residuals[code])
-        else:
-            middle.append(trip_point(comparator.decide, code, 0.0, half_width=4e-3)[0])
+            continue
+        guess = result.residuals[result.code] - (shifts[result.code] - shifts[code]) * 1e-3
+        middle.append(trip_point(comparator.decide, code, guess, RESOLUTION, HELD_BRACKET)[0])
     untrimmed = sum(middle) / 2
 
     # held code at the corner
     comparator.condition(vdd, temp)
     held = result.residuals[result.code]
-    trimmed, _ = trip_point(comparator.decide, result.code, held)
+    trimmed, _ = trip_point(comparator.decide, result.code, held, RESOLUTION, HELD_BRACKET)
 
     # trip after a 0 and after a 1
     # The preamp outputs take tens of ns to recover from the latch kickback,
     # so this check uses the ADC's own 192 ns reset phase. The 10 ns reset of
     # the trim decisions is harmless, because both evaluations of a trim run
-    # see the same input.
+    # see the same input. The loading that it looks for is systematic, and its
+    # long runs would double a sample's time, so it runs on nominal devices.
     after = {}
-    for previous, first in ((0, -MEMORY_INPUT), (1, MEMORY_INPUT)):
-        def decide(code, volts, first=first):
-            return comparator.decide(code, volts, first=first, reset=MEMORY_RESET,
-                                     step=MEMORY_STEP)
-        after[previous], _ = trip_point(decide, result.code, trimmed, half_width=0.3e-3)
+    nominal = "_mismatch" not in header
+    if nominal:
+        for previous, first in ((0, -MEMORY_INPUT), (1, MEMORY_INPUT)):
+            def decide(code, volts, first=first):
+                return comparator.decide(code, volts, first=first, reset=MEMORY_RESET,
+                                         step=MEMORY_STEP)
+            after[previous], _ = trip_point(decide, result.code, trimmed, MEMORY_RESOLUTION,
+                                            half_width=0.3e-3)
 
     print("Comparator figures are schematic (transistors of alder_preamp, alder_trim and alder_latch)")
+    print("Trim lines from the synthesised decoder's XSPICE gates, simulated at every code in this run")
     print(f"Trim shift per code from a DC sweep of preamp and trim at {TRIM_TEMP} C and {TRIM_VDD} V")
     print(f"kept_code = {result.code}")
     print(f"bracket_low_code = {low}")
@@ -123,8 +139,11 @@ def main():
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"trim_span_mv = {span:.4f}")
     print(f"trim_step_mv = {step:.4f}")
-    print(f"trip_after_0_mv = {after[0] * 1e3:.4f}")
-    print(f"trip_after_1_mv = {after[1] * 1e3:.4f}")
+    if nominal:
+        print(f"trip_after_0_mv = {after[0] * 1e3:.4f}")
+        print(f"trip_after_1_mv = {after[1] * 1e3:.4f}")
+    else:
+        print("Trip after a 0 and after a 1: measured on nominal devices only")
     print(f"Decisions simulated: {comparator.runs}, {comparator.retries} of them again "
           "with a quarter of the step")
 

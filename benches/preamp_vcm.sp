@@ -12,6 +12,8 @@ alder preamp gain against top-plate common mode
 * Include
 * ------------------------------------------------------------------------------
 .include spice/alder_comparator.spice
+.include build/cosim/alder_trim_decoder.spice
+.include spice/alder_comparator_decoded.spice
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -36,7 +38,7 @@ RT0   t0 0 1k
 * ------------------------------------------------------------------------------
 * DUT and load
 * ------------------------------------------------------------------------------
-XDUT  topp topn lck t4 t3 t2 t1 t0 comp vdd 0 alder_comparator
+XDUT  topp topn lck t4 t3 t2 t1 t0 comp vdd 0 alder_comparator_decoded
 XLOAD compb comp vdd 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
@@ -44,13 +46,16 @@ XLOAD compb comp vdd 0 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * The SR latch has a metastable DC solution, so the operating point is steered
 * to COMP = 0.
-.nodeset v(comp)=0 v(xdut.xlatch.compb)={vdd}
+.nodeset v(comp)=0 v(xdut.xcmp.xlatch.compb)={vdd}
 
 * ------------------------------------------------------------------------------
 * NGSPICE control
 * ------------------------------------------------------------------------------
 .control
+* The decoder's XSPICE gates keep their levels from one analysis to the next,
+* so each common mode starts from a reloaded circuit.
 foreach mv 400 420 440 450 460 470 475 480 500 520 550 580 600
+  reset
   let vcm = $mv / 1000
   let low = vcm - 0.0005
   let high = vcm + 0.0005
@@ -59,7 +64,7 @@ foreach mv 400 420 440 450 460 470 475 480 500 520 550 580 600
   set high = "$&high"
   alter vtopp dc = $vcm
   dc vtopn $low $high 0.0005
-  let out = v(xdut.outp) - v(xdut.outn)
+  let out = v(xdut.xcmp.outp) - v(xdut.xcmp.outn)
   let slope = (out[2] - out[0]) / 0.001
   set slope = "$&slope"
   echo gain_vcm$mv = $slope
@@ -67,14 +72,15 @@ foreach mv 400 420 440 450 460 470 475 480 500 520 550 580 600
 end
 
 * operating point at the design common mode
+reset
 alter vtopp dc = 0.475
 alter vtopn dc = 0.475
 op
-let pair_vds_mv = (v(xdut.outp) - v(xdut.xpre.tail)) * 1000
-let tail_vds_mv = v(xdut.xpre.tail) * 1000
+let pair_vds_mv = (v(xdut.xcmp.outp) - v(xdut.xcmp.xpre.tail)) * 1000
+let tail_vds_mv = v(xdut.xcmp.xpre.tail) * 1000
 let pair_margin_mv = pair_vds_mv - 123
 let tail_margin_mv = tail_vds_mv - 123
-let output_cm_v = (v(xdut.outp) + v(xdut.outn)) / 2
+let output_cm_v = (v(xdut.xcmp.outp) + v(xdut.xcmp.outn)) / 2
 print pair_vds_mv tail_vds_mv
 print pair_margin_mv tail_margin_mv
 print output_cm_v

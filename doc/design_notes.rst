@@ -73,6 +73,58 @@ and the fix that was taken.
    and the offset bench prints how many were. All twenty then finish, each
    with at most one decision run again.
 
+2.5 Binary trim steps with mismatch
+   The binary trim (sinks of the tail's own 1 x 4 um cell, 1 to 16 units)
+   gave a nominal largest step of 0.685 mV, but 0.70 to 1.13 mV over the 60
+   samples of ``signoff sim signoff/alder.toml offset --corner C``, most of it
+   at the carry between codes 15 and 16, where 31 cells of about 5.6 % current
+   sigma each change sides. The trim is now 31 unary units, one a code, so
+   one unit changes between adjacent codes. Each unit is a PMOS source of
+   1 x 28 um in moderate inversion (0.8 % current sigma in a probe), biased
+   from a replica of 64 units that 59 tail cells feed, so the unit current is
+   a fixed share of the tail. A decoder in SystemVerilog
+   (rtl/alder_trim_decoder.sv) turns the five TRIM pins into the 31 lines and
+   their complements. On the schematic at tt
+   (``signoff sim signoff/alder.toml offset --corner tt --samples 2``) the
+   nominal largest step is 0.6737 mV with a span of 10.26 mV, and the two
+   samples give 0.6638 and 0.6743 mV.
+
+2.6 Trim units that do not track the tail
+   Two other unary units were probed before the one above. NMOS units of
+   other geometries than the tail cell, in weak inversion, changed their
+   current ratio to the cell from 1.50 at ff to 2.16 at ss, so the step would
+   follow the process. NMOS units in strong inversion behind a PMOS mirror
+   tracked, but their current ratio to the tail had a sigma of 1.24 % over 20
+   samples, against 0.9 % for the PMOS units fed straight from the tail
+   cells, which need no mirror.
+
+2.7 Co-simulating the trim decoder
+   The decoder was first co-simulated through d_cosim. d_cosim passes only
+   the low 32 bits of a wider output vector (the upper bits repeat the
+   lower ones), a second d_cosim instance in one circuit crashes ngspice
+   whether or not it loads the same library, and d_cosim gives no levels in
+   an operating point or a DC sweep. The decoder is now mapped by Yosys onto
+   simple gates (flow/decoder.ys) and typed out as XSPICE gates by
+   tools/gen_decoder.py, which hold their levels in DC analyses.
+
+2.8 XSPICE gates stale after a transient
+   In one ngspice session, XSPICE gates left every decoder line low in the
+   analysis that followed a transient or a sweep, which shorts the preamp
+   outputs through both switches of every unit (gain 0.44 instead of 9.4 in
+   ``signoff sim signoff/alder.toml preamp_vcm --corner tt``, and a trim
+   shift of 0 at every code in the offset bench). The benches of one analysis
+   after another now reload the circuit with ``reset`` first
+   (benches/preamp_vcm.sp). The offset bench runs the decoder alone at every
+   code in operating points, checks that each code gives the thermometer,
+   and sets the comparator's trim lines from that table, because XSPICE gates
+   in its decision transients also doubled each decision's time (1.7 s
+   against 0.9 s).
+
+2.9 A trim of the wrong polarity passes
+   The trim search takes its direction from the end codes, so a trim wired
+   the other way round would pass every row. The offset bench now fails
+   unless the threshold rises from code 0 to code 31.
+
 3 Whole converter
 -----------------
 
@@ -120,3 +172,12 @@ and the fix that was taken.
    ADC. The adc bench trims the bare comparator only because its rows are
    nominal, and any run of the whole ADC with mismatch must trim through the
    ports (alder.trim.trim with input_offset = +LSB/2).
+
+4 Build and test
+----------------
+
+4.1 pip refused by Debian's Python
+   With Debian's own python3 first on PATH, ``python3 -m pip install`` stops
+   with "externally-managed-environment" (PEP 668), so CI failed before it
+   built anything. pytest and every Python bench now run from a virtual
+   environment under build/venv, which ``make setup`` makes.

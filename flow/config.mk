@@ -1,5 +1,5 @@
 # ==============================================================================
-# config.mk : OpenROAD flow settings for the register
+# config.mk : OpenROAD flow settings for the register and decoder
 # ==============================================================================
 
 ALDER_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
@@ -8,15 +8,17 @@ ALDER_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 # Design
 # ------------------------------------------------------------------------------
 
-export DESIGN_NAME        = alder_sar
-export DESIGN_NICKNAME    = alder_sar
+export DESIGN_NAME        = alder_digital
+export DESIGN_NICKNAME    = alder_digital
 export PLATFORM           = ihp-sg13g2
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(ALDER_ROOT)/rtl/alder_sar_slice.sv \
                             $(ALDER_ROOT)/rtl/alder_sequencer.sv \
                             $(ALDER_ROOT)/rtl/alder_logic.sv \
-                            $(ALDER_ROOT)/rtl/alder_sar.sv
-export SDC_FILE           = $(ALDER_ROOT)/flow/alder_sar.sdc
+                            $(ALDER_ROOT)/rtl/alder_sar.sv \
+                            $(ALDER_ROOT)/rtl/alder_trim_decoder.sv \
+                            $(ALDER_ROOT)/rtl/alder_digital.sv
+export SDC_FILE           = $(ALDER_ROOT)/flow/alder_digital.sdc
 
 # ------------------------------------------------------------------------------
 # Corners

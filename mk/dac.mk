@@ -13,7 +13,7 @@ DAC_CELLS := $(addprefix build/schematic/,alder_tgate.spice alder_driver.spice \
 # Generated array
 # ------------------------------------------------------------------------------
 
-spice/alder_cdac.spice: tools/gen_cdac.py
+spice/alder_cdac.spice: tools/gen_cdac.py | setup
 	$(PYTHON) tools/gen_cdac.py -o $@
 
 dac-cdac: spice/alder_cdac.spice

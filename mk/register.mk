@@ -7,6 +7,7 @@ REGISTER_RTL := rtl/alder_sar_slice.sv rtl/alder_sequencer.sv rtl/alder_logic.sv
 COSIM_RTL    := rtl/alder_sar_cosim.sv $(REGISTER_RTL)
 COSIM_WORK   := build/cosim/work
 COSIM_LIB    := build/cosim/alder_sar_cosim.so
+DECODER      := build/cosim/alder_trim_decoder.spice
 
 .PHONY: cosim cosim-smoke logic flow
 
@@ -18,7 +19,7 @@ COSIM_LIB    := build/cosim/alder_sar_cosim.so
 # library is renamed. Its port headers are checked against the wrapper's two
 # vectors, because d_cosim takes the bits in the order of those headers.
 
-cosim: $(COSIM_LIB)
+cosim: $(COSIM_LIB) $(DECODER)
 
 $(COSIM_LIB): $(COSIM_RTL) mk/register.mk
 	rm -rf $(COSIM_WORK)
@@ -33,6 +34,17 @@ $(COSIM_LIB): $(COSIM_RTL) mk/register.mk
 	  { cat $(COSIM_WORK)/_obj_dir/inputs.h $(COSIM_WORK)/_obj_dir/outputs.h; \
 	    echo "unexpected d_cosim ports"; exit 1; }
 	mv $(COSIM_WORK)/.so $@
+
+# ------------------------------------------------------------------------------
+# Trim decoder
+# ------------------------------------------------------------------------------
+# The benches simulate the synthesised decoder as XSPICE gates (see
+# tools/gen_decoder.py for why not through d_cosim).
+
+$(DECODER): rtl/alder_trim_decoder.sv flow/decoder.ys tools/gen_decoder.py | setup
+	@mkdir -p $(@D)
+	yosys -q -s flow/decoder.ys >$(@D)/decoder.log 2>&1 || { cat $(@D)/decoder.log; exit 1; }
+	$(PYTHON) tools/gen_decoder.py build/cosim/alder_trim_decoder.json -o $@
 
 cosim-smoke: $(COSIM_LIB)
 	mkdir -p build/cosim/smoke

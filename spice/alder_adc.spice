@@ -76,7 +76,7 @@ XDACN VINN TOPN B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
 * Comparator
 * ------------------------------------------------------------------------------
 
-XCMP TOPP TOPN LCK T4 T3 T2 T1 T0 COMP VDD VSS alder_comparator
+XCMP TOPP TOPN LCK T4 T3 T2 T1 T0 COMP VDD VSS alder_comparator_decoded
 XBC  COMP_L COMP VDD VSS sg13g2_buf_2
 CWC  COMP VSS 5f
 CWL  COMP_L VSS 20f

@@ -107,6 +107,38 @@ def test_figures_are_printed(monkeypatch, tmp_path, capsys):
                         lambda work: case("register_bench_mem_fault.log"))
     monkeypatch.setattr(logic, "reset_test",
                         lambda work: case("reset_test_unreset_hold.log"))
+    monkeypatch.setattr(logic, "decoder_bench",
+                        lambda work: "FAIL code 1: TH1 is 0\n"
+                                     "alder_trim_decoder bench: 32 codes, 1984 checks, 1 failed\n")
     assert logic.main() == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if "=" in line]
-    assert lines == ["failures = 6652", "reset_unknowns = 170"]
+    assert lines == ["register_failures = 6652", "decoder_failures = 1", "failures = 6653",
+                     "reset_unknowns = 170"]
+
+
+# ------------------------------------------------------------------------------
+# Trim decoder bench
+# ------------------------------------------------------------------------------
+
+def test_clean_decoder_bench_has_no_failures():
+    log = "alder_trim_decoder bench: 32 codes, 1984 checks, 0 failed\n"
+    assert logic.decoder_failures(log) == 0
+
+
+def test_decoder_failures_are_read():
+    log = ("FAIL code 3: TH4 is 1\nFAIL code 3: THB4 is 0\n"
+           "alder_trim_decoder bench: 32 codes, 1984 checks, 2 failed\n")
+    assert logic.decoder_failures(log) == 2
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "alder_trim_decoder bench: 16 codes, 992 checks, 0 failed\n",
+    "alder_trim_decoder bench: 32 codes, 992 checks, 0 failed\n",
+    "alder_trim_decoder bench: 32 codes, 1984 checks, 0 failed\n" * 2,
+    "FAIL code 0: TH1 is x\nalder_trim_decoder bench: 32 codes, 1984 checks, 0 failed\n",
+    "alder_trim_decoder bench: 32 codes, 1984 checks, 1 failed\n",
+])
+def test_bad_decoder_summary_fails(log):
+    with pytest.raises(logic.BenchError):
+        logic.decoder_failures(log)

@@ -4,7 +4,8 @@
 
 import pytest
 
-from alder.trim import (RESOLUTION, TrimError, read_decision, sign_change, trim,
+from alder.comparator import read_decision
+from alder.trim import (RESOLUTION, TrimError, sign_change, trim,
                         trim_range, trip_point)
 
 STEP = 0.69e-3

@@ -1,8 +1,8 @@
 # ==============================================================================
-# alder_sar.sdc : clock and port constraints of the register
+# alder_digital.sdc : clock and port constraints of the register
 # ==============================================================================
 
-current_design alder_sar
+current_design alder_digital
 
 # ------------------------------------------------------------------------------
 # Clock
@@ -25,6 +25,10 @@ set_input_delay -clock clk -clock_fall -max 60.0 [get_ports comp]
 set_input_delay -clock clk -clock_fall -min 0.0  [get_ports comp]
 set_input_delay -clock clk -max 20.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.0  [get_ports rst_n]
+
+# The TRIM pins are set once on the tester and held, so their paths through
+# the decoder to the trim lines are not timed.
+set_false_path -from [get_ports {trim[*]}]
 
 # ------------------------------------------------------------------------------
 # Outputs

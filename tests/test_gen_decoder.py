@@ -1,0 +1,86 @@
+# ==============================================================================
+# test_gen_decoder.py : XSPICE netlist of the trim decoder
+# ==============================================================================
+
+import importlib.util
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ROOT / "build" / "cosim" / "alder_trim_decoder.spice"
+
+spec = importlib.util.spec_from_file_location("gen_decoder", ROOT / "tools" / "gen_decoder.py")
+gen_decoder = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(gen_decoder)
+
+
+def design(cells, trim=None, th=None, thb=None):
+    ports = {"trim": {"direction": "input", "bits": trim or [2, 3, 4, 5, 6]},
+             "th": {"direction": "output", "bits": th or list(range(10, 41))},
+             "thb": {"direction": "output", "bits": thb or list(range(50, 81))}}
+    return {"modules": {"alder_trim_decoder": {"ports": ports, "cells": cells}}}
+
+
+# ------------------------------------------------------------------------------
+# Typing out
+# ------------------------------------------------------------------------------
+
+def test_gates_and_constants_are_typed_out():
+    cells = {"a": {"type": "$_NAND_", "connections": {"A": [2], "B": [3], "Y": [10]}},
+             "b": {"type": "$_NOT_", "connections": {"A": [10], "Y": [50]}}}
+    text = gen_decoder.netlist(design(cells, th=[10] + ["0"] * 30))
+    assert "AG0 [n2 n3] n10 decoder_nand" in text
+    assert "AG1 n10 n50 decoder_inverter" in text
+    assert "ABTH31 const0 dTH31 decoder_buffer" in text
+    assert "ABTH1 n10 dTH1 decoder_buffer" in text
+
+
+def test_output_on_an_input_net_gets_its_own_buffer():
+    text = gen_decoder.netlist(design({}, th=[6] * 31))
+    assert "ABTH16 n6 dTH16 decoder_buffer" in text
+
+
+@pytest.mark.parametrize("broken", [
+    {"modules": {}},
+    design({"a": {"type": "$_DFF_P_", "connections": {"C": [2], "D": [3], "Q": [10]}}}),
+    design({}, trim=[2, 3, 4]),
+    design({}, th=list(range(10, 40))),
+    design({"a": {"type": "$_AND_", "connections": {"A": ["x"], "B": [3], "Y": [10]}}}),
+])
+def test_broken_design_fails(broken):
+    with pytest.raises(gen_decoder.NetlistError):
+        gen_decoder.netlist(broken)
+
+
+# ------------------------------------------------------------------------------
+# The built netlist in ngspice
+# ------------------------------------------------------------------------------
+
+def test_built_decoder_gives_every_thermometer(tmp_path):
+    assert BUILT.is_file(), "run make cosim first"
+    high = [f"TH{unit}" for unit in range(31, 0, -1)]
+    low = [f"THB{unit}" for unit in range(31, 0, -1)]
+    lines = ["* decoder over all codes", ".param vdd=1.2", f".include {BUILT}", "VDD vdd 0 1.2"]
+    lines += [f"VT{bit} t{bit} 0 0" for bit in range(5)]
+    lines += ["XD t4 t3 t2 t1 t0 " + " ".join(high + low) + " vdd 0 alder_trim_decoder"]
+    lines += [f"R{name} {name} 0 1meg" for name in high + low]
+    lines += [".control"]
+    for code in range(32):
+        lines += [f"alter vt{bit} dc={1.2 if code >> bit & 1 else 0}" for bit in range(5)]
+        lines += ["op", f"echo code{code} " + " ".join(f"$&v({name})" for name in high + low)]
+    lines += [".endc", ".end"]
+    deck = tmp_path / "decoder.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                         timeout=120).stdout
+    seen = 0
+    for match in re.finditer(r"^code(\d+) (.*)$", log, re.M):
+        code = int(match.group(1))
+        levels = [float(word) > 0.6 for word in match.group(2).split()]
+        expected = [code >= unit for unit in range(31, 0, -1)]
+        assert levels == expected + [not bit for bit in expected], f"code {code}"
+        seen += 1
+    assert seen == 32
