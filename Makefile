@@ -15,7 +15,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/schematic/%.spice)
 
 .PHONY: all netlists test signoff clean
-all: netlists cosim spice/alder_cdac.spice
+all: netlists cosim spice/alder_cdac.spice layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists

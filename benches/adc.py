@@ -40,18 +40,22 @@ def sample_edge(conversion):
     return FIRST_SAMPLE_EDGE + bench.CYCLES_PER_SAMPLE * conversion
 
 
-def input_schedule(vref):
-    """PWL points of VINP and VINN. Conversion 0 converts zero input; each
-    level is applied where tracking of its conversion starts."""
-    levels = [0.0] + [adc.level_for_code(code, vref) for code in bench.LEVEL_CODES]
+def six_levels(vref):
+    """Differential inputs of the conversions: zero, then the six levels."""
+    return [0.0] + [adc.level_for_code(code, vref) for code in bench.LEVEL_CODES]
+
+
+def input_schedule(levels):
+    """PWL points of VINP and VINN for differential inputs LEVELS. Each level
+    is applied where tracking of its conversion starts."""
     points_p, points_n = [(0.0, bench.INPUT_CM)], [(0.0, bench.INPUT_CM)]
-    for conversion in range(1, CONVERSIONS):
+    for conversion in range(1, len(levels)):
         start = edge_time(sample_edge(conversion) - 3) + 2e-9
         previous, level = levels[conversion - 1], levels[conversion]
         for time, vd in ((start, previous), (start + bench.EDGE_TIME, level)):
             points_p.append((time, bench.INPUT_CM + vd / 2))
             points_n.append((time, bench.INPUT_CM - vd / 2))
-    return levels, points_p, points_n
+    return points_p, points_n
 
 
 def pwl(points):
@@ -72,7 +76,7 @@ def deck(header, netlist, vdd, vref, code, stop, inputs=None, control=None,
     levels' schedule by default) and CONTROL the lines after the transient
     (the traces written to adc.dat by default). TRACES are the nets saved."""
     if inputs is None:
-        _, points_p, points_n = input_schedule(vref)
+        points_p, points_n = input_schedule(six_levels(vref))
         inputs = (pwl(points_p), pwl(points_n))
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
     trim_sources = "\n".join(f"VT{bit} t{bit} 0 {vdd * level:.4f}"
@@ -183,23 +187,23 @@ def read_table(path):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
-def evaluate(table, vdd, vref):
+def evaluate(table, vdd, vref, levels):
     time = table["time"]
-    levels, _, _ = input_schedule(vref)
+    conversions = len(levels)
 
     # Sampling instants as scheduled
     falls = adc.crossings(time, table["v(sample_l)"], vdd / 2, rising=False)
-    expected = np.array([edge_time(sample_edge(k)) for k in range(CONVERSIONS)])
-    if falls.size < CONVERSIONS or np.any(np.abs(falls[:CONVERSIONS] - expected) > 5e-9):
+    expected = np.array([edge_time(sample_edge(k)) for k in range(conversions)])
+    if falls.size < conversions or np.any(np.abs(falls[:conversions] - expected) > 5e-9):
         raise ngspice.SimulationError(
             f"SAMPLE fell at {np.round(falls * 1e9, 1)} ns, expected {np.round(expected * 1e9, 1)} ns")
 
     # Codes
     dout = [table[f"v(dout{bit}_o)"] for bit in range(9, -1, -1)]
     _, codes = adc.read_codes(time, table["v(eoc_o)"], dout, vdd, delay=bench.PERIOD / 2)
-    if codes.size < CONVERSIONS:
+    if codes.size < conversions:
         raise ngspice.SimulationError(f"only {codes.size} conversions ended")
-    codes = codes[:CONVERSIONS]
+    codes = codes[:conversions]
     ideal = [adc.ideal_code(vd, vref) for vd in levels]
 
     # COMP at every register edge of the conversions
@@ -208,8 +212,8 @@ def evaluate(table, vdd, vref):
     rises = rises[(rises > start) & (rises < stop)]
     margin = adc.rail_margin(time, table["v(comp_l)"], rises, vdd)
 
-    # Supply and reference over six whole conversions
-    window = (expected[1], expected[1] + 6 * bench.CYCLES_PER_SAMPLE * bench.PERIOD)
+    # Supply and reference over the scored conversions
+    window = (expected[1], expected[1] + (conversions - 1) * bench.CYCLES_PER_SAMPLE * bench.PERIOD)
     power = (adc.average_power(time, table["charge_vdd"], vdd, *window)
              + adc.average_power(time, table["charge_vref"], vref, *window))
     falls_clk = adc.crossings(time, table["v(clk)"], vdd / 2, rising=False)
@@ -243,7 +247,7 @@ def main():
 
     stop = edge_time(sample_edge(CONVERSIONS) + 1)
     ngspice.run(deck(header, netlist, vdd, vref, code, stop), "adc")
-    result = evaluate(read_table(ngspice.run_dir() / "adc.dat"), vdd, vref)
+    result = evaluate(read_table(ngspice.run_dir() / "adc.dat"), vdd, vref, six_levels(vref))
 
     worst = int(np.argmax(result["margin"]))
     if result["margin"][worst] > SETTLED_RAIL:

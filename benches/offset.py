@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alder import ngspice                                      # noqa: E402
+from alder.netlist import describe                             # noqa: E402
 from alder.comparator import COMPARATOR_LEVEL, LINES, VCM, Comparator, decode_all  # noqa: E402
 from alder.trim import CODES, TrimError, trim, trim_range, trip_point  # noqa: E402
 
@@ -127,7 +128,7 @@ def main():
             after[previous], _ = trip_point(decide, result.code, trimmed, MEMORY_RESOLUTION,
                                             half_width=0.3e-3)
 
-    print("Comparator figures are schematic (transistors of alder_preamp, alder_trim and alder_latch)")
+    print(describe(netlist))
     print("Trim lines from the synthesised decoder's XSPICE gates, simulated at every code in this run")
     print(f"Trim shift per code from a DC sweep of preamp and trim at {TRIM_TEMP} C and {TRIM_VDD} V")
     print(f"kept_code = {result.code}")

@@ -173,6 +173,24 @@ and the fix that was taken.
    nominal, and any run of the whole ADC with mismatch must trim through the
    ports (alder.trim.trim with input_offset = +LSB/2).
 
+3.6 Top switch open during the undershoot
+   Converting a full-scale input, the N top plate drops to -0.17 V for
+   about 10 ns after SAMPLE falls, so the open NMOS sees +0.17 V from gate
+   to source. Two 4 x 0.13 um NMOS in series lost 2.57 and 2.59 fC at ff and
+   85 C with 1.32 and 1.08 V (``signoff sim signoff/alder_crossings.toml
+   topsw_leak --corner fast_low``), against 2 fC. The switch is now three
+   5 x 0.13 um NMOS in series, which lose at most 1.37 fC there, with a time
+   constant of 74.8 ns at slow against 90 ns. A length of 0.18 um lost
+   8.0 fC, because the kit's threshold falls with length when hot.
+
+3.7 Top-switch bench with its plates held while closed
+   The top-switch bench held its plates at VCM - 0.5 V and VCM + 0.5 V from
+   the start, so the closed switches pulled the shared 10 nF VCM node to
+   0.357 V and the open switch saw about 0.38 V instead of 0.5 V. The plates
+   now sit at VCM until TS opens and step after it, as in the converter. The
+   mended switch then loses 0.47 and 1.49 fC at fast
+   (``signoff sim signoff/alder.toml topsw_leak --corner fast``).
+
 4 Build and test
 ----------------
 

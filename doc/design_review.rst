@@ -8,7 +8,9 @@ The plan was reviewed before design work began, from the requirements and
 the plan alone, by working concrete cases through it. Each finding below
 names a case that fails, how much it matters, the fix taken into the plan and
 the bench or run that covers it. A second reading of the plan added cases S1
-and S2. The status column gives the result of the covering bench, with the
+and S2. A review of the first landing added L1, L2 and L5, and the unary trim
+that answers L2 was given to one more reviewer before it was built, who found
+T1 to T6. The status column gives the result of the covering bench, with the
 runs in section 2.
 
 .. list-table:: Review findings
@@ -112,6 +114,87 @@ runs in section 2.
        currents, divided by the preamp gain, is added in rms.
      - the noise bench
      - see 2
+   * - L1
+     - With Debian's own python3 first on PATH, pip stops with
+       "externally-managed-environment" and CI builds nothing.
+     - high
+     - A virtual environment under build/venv runs pytest and every Python
+       bench; .ci/run installs python3-venv where it is missing.
+     - .ci/run from a clean clone with Debian's python3 first and an empty
+       HOME
+     - see 2
+   * - L2
+     - With mismatch the binary trim's largest step is 0.70 to 1.13 mV over
+       60 samples, while the trim_step row judges nominal devices only.
+     - high
+     - Row trim_step_mismatch (20 samples at every corner). The trim became
+       31 unary PMOS units in moderate inversion, biased from a replica that
+       59 tail cells feed, with a decoder from the pins in SystemVerilog.
+     - row trim_step_mismatch (bench offset); decoder bench in the logic
+       bench
+     - met, see 2
+   * - L5
+     - Crossings of the ranges that the three corners miss (a low rppd on
+       slow devices, a high rppd on fast ones, hot and cold at either supply)
+       are never run.
+     - medium
+     - signoff/alder_crossings.toml holds six crossing corners and the block
+       benches' rows at the crossings where each is worst.
+     - signoff/alder_crossings.toml
+     - see 2
+   * - T1
+     - d_cosim gives no levels in an operating point or a DC sweep and passes
+       only 32 bits of a vector, two instances crash ngspice, and XSPICE
+       lines go low in the analysis after a transient, which shorts the
+       preamp outputs through both switches of every unit (gain 0.47).
+     - high
+     - The decoder is Yosys's gate mapping typed out as XSPICE gates. Decks
+       of one analysis after another reload the circuit first; the offset
+       bench runs the decoder alone at every code, checks the thermometer,
+       and sets the trim lines from it.
+     - tests/test_gen_decoder.py (every code in ngspice),
+       tests/test_decoder_table.py; the trim shift and polarity checks of the
+       offset bench
+     - see 2
+   * - T2
+     - The reference cells sit at a larger VDS than the tail's cells, so the
+       unit-to-tail ratio is 1.26 times the count ratio and moves with
+       supply. The held correction drifts by 0.215c instead of 0.19c, about
+       1.40 mV against 1.5 mV in the budget.
+     - medium
+     - No cascode; the drift is budgeted at 0.22c and the held offset is
+       measured at every corner.
+     - row offset_trimmed (60 samples), the offset rows at the crossings
+     - met, see 2
+   * - T3
+     - At the passive crossings the window between step and span is about
+       0.5 % wide (fast_highres span 10.09 mV nominal).
+     - medium
+     - Step and span held as rows at slow_lowres and fast_highres.
+     - signoff/alder_crossings.toml
+     - met, see 2
+   * - T4
+     - The larger trim makes every comparator decision slower, and a 20 uV
+       bisection blurs the 0.1 mV memory check.
+     - low
+     - Bisection to 20 uV for the trim rows, the memory check at 5 uV on
+       nominal devices only, and the middle codes bisected from a guess.
+     - CI time recorded in the README
+     - see 2
+   * - T5
+     - The reference branch draws 3.55 uA, 4.3 uW against the 4 uW trim
+       line of the power budget.
+     - low
+     - The trim line is taken as 5 uW; the power row holds the whole.
+     - row power
+     - met
+   * - T6
+     - Nothing checks the trim's polarity, because the search takes its
+       direction from the end codes.
+     - low
+     - The offset bench fails unless the threshold rises from code 0 to 31.
+     - the offset bench
+     - met
 
 2 Runs
 ------
@@ -151,11 +234,11 @@ with the change that followed.
      - decision well inside the 60 ns budget at the preamp's output common mode
    * - R2
      - ``signoff sim decision --corner slow``
-     - 1.29 ns at 1 mV beyond the trip point
+     - 1.53 ns at 1 mV beyond the trip point with the unary trim (1.29 ns with the binary trim)
      - at most 60 ns
    * - R3
      - ``make comparator-preamp``
-     - gain at VCM 0.475 V: 7.72 slow, 8.22 tt, 8.31 fast; at slow 7.85 at 0.40 V, 7.63 at 0.55 V and 6.97 at 0.60 V; pair and tail VDS margins at slow 90 and 79 mV; output common mode 0.417, 0.532 and 0.638 V. VCM is set to 0.475 V
+     - binary trim: gain at VCM 0.475 V 7.72 slow, 8.22 tt, 8.31 fast; at slow 7.85 at 0.40 V, 7.63 at 0.55 V and 6.97 at 0.60 V; pair and tail VDS margins at slow 90 and 79 mV; output common mode 0.417, 0.532 and 0.638 V. VCM is set to 0.475 V. Unary trim: gain 8.83 slow, 9.42 tt, 9.49 fast; at slow 9.12 at 0.40 V and 8.47 at 0.60 V; margins at slow 125 and 80 mV; output common mode 0.452, 0.577 and 0.695 V
      - VCM between 0.45 and 0.50 V on the flat part of the slow curve
    * - R3
      - ``make dac-topsw-leak`` (ff, 1.32 V, 85 C) and ``make dac-topsw-leak-low`` (ff, 1.08 V, 85 C)
@@ -163,7 +246,7 @@ with the change that followed.
      - at most 2 fC (0.1 LSB on 10.24 pF)
    * - R4
      - ``python3 -m pytest tests/test_trim.py``; ``signoff sim offset --corner C`` (20 samples)
-     - all trim tests pass; held offset at most 0.43 mV at tt, 0.68 mV at slow and 0.93 mV at fast
+     - all trim tests pass; binary trim: held offset at most 0.43 mV at tt, 0.68 mV at slow and 0.93 mV at fast; unary trim: at most 0.27 mV at tt, 0.26 mV at slow and 1.03 mV at fast, untrimmed sigma 1.33 mV at tt
      - at most 1.5 mV
    * - R5
      - ``signoff sim adc --corner C``
@@ -179,7 +262,7 @@ with the change that followed.
      - 0 failures
    * - R8
      - ``signoff sim offset --corner C``
-     - trip after a 0 and after a 1 differ by 0.005 mV or less at every corner on nominal devices
+     - trip after a 0 and after a 1 differ by 0.005 mV or less at every corner on nominal devices, with either trim
      - well under the 1.2 mV of the failing case
    * - R9
      - ``make dac-clkgen-overlap`` (tt and slow)
@@ -195,5 +278,121 @@ with the change that followed.
      - at most 1.5 mV
    * - S2
      - ``signoff sim noise --corner tt``
-     - 0.121 mV rms: preamp 0.098 mV, latch 0.589 mV at its own input divided by the preamp's gain of 8.22 (0.072 mV)
+     - 0.113 mV rms with the unary trim: preamp 0.096 mV, latch 0.562 mV at its own input divided by the preamp's gain of 9.42 (0.060 mV); 0.121 mV with the binary trim
      - at most 0.4 mV rms
+
+Each block's shortest bench was also run once at the six crossings of the
+specification's ranges that the three sign-off corners miss, with the top
+switch as mended for the undershoot case (three NMOS in series, design notes,
+section 3.6) and the comparator with its unary trim on nominal devices. In
+this table ``signoff sim`` stands for ``signoff sim
+signoff/alder_crossings.toml``, C for the crossing, and every figure is from
+the schematic. The top switch, preamp, decision and offset figures are from
+``signoff run signoff/alder_crossings.toml`` (SIGNOFF PASS, 29 rows), the
+others from one ``signoff sim`` run a crossing.
+
+
+.. list-table:: Crossing runs
+   :header-rows: 1
+   :widths: 8 12 11 11 11 11 11 11 14
+
+   * - Bench
+     - Command
+     - slow_hot (ss, 1.08 V, 85 C, wcs)
+     - slow_high (ss, 1.32 V, 0 C, wcs)
+     - fast_low (ff, 1.08 V, 85 C, bcs)
+     - fast_cold (ff, 1.32 V, 0 C, bcs)
+     - slow_lowres (ss, 1.08 V, 0 C, bcs)
+     - fast_highres (ff, 1.32 V, 85 C, wcs)
+     - Budget
+   * - tgate_tau
+     - ``signoff sim tgate_tau --corner C``
+     - gate 5.42 ns, top switch 46.4 ns
+     - 2.78 and 11.2 ns
+     - 2.11 and 18.6 ns
+     - 1.39 and 7.68 ns
+     - 10.03 and 74.8 ns
+     - 1.35 and 7.96 ns
+     - gate at most 15 ns, top switch at most 90 ns
+   * - topsw_leak
+     - ``signoff sim topsw_leak --corner C``
+     - below VCM 0.44 fC, above 0.90 fC, undershoot 0.49 fC
+     - 0.27, 0.53 and 0.37 fC
+     - 0.49, 1.49 and 1.37 fC (undershoot 2.59 fC before the mend)
+     - 0.72, 1.18 and 0.93 fC
+     - 0.09, 0.24 and 0.12 fC
+     - 0.47, 1.49 and 1.28 fC (undershoot 2.57 fC before the mend)
+     - each at most 2 fC
+   * - driver_settle
+     - ``signoff sim driver_settle --corner C``
+     - rising 24.7 ns, falling 28.9 ns, tau 2.95 and 3.91 ns
+     - 22.5 and 28.0 ns, tau 2.26 and 3.47 ns
+     - 12.6 and 14.1 ns, tau 1.74 and 2.17 ns
+     - 11.8 and 14.1 ns, tau 1.39 and 1.91 ns
+     - 20.1 and 23.4 ns, tau 2.26 and 3.04 ns
+     - 14.8 and 17.6 ns, tau 1.82 and 2.43 ns
+     - settled within the 192 ns phase, tau at most 20 ns
+   * - clkgen_overlap
+     - ``signoff sim clkgen_overlap --corner C``
+     - TS to BS 1.68 ns, shortest gap 0.50 ns
+     - 1.02 and 0.32 ns
+     - 1.16 and 0.33 ns
+     - 0.77 and 0.21 ns
+     - 1.58 and 0.49 ns
+     - 0.88 and 0.23 ns
+     - TS to BS at least 0.5 ns, every gap positive
+   * - preamp_vcm
+     - ``signoff sim preamp_vcm --corner C``
+     - gain 7.62, pair and tail margins 58.1 and 137 mV, output common mode 0.443 V
+     - 10.35, 336 and 80.2 mV, 0.664 V
+     - 8.13, 42.8 and 199 mV, 0.490 V
+     - 11.25, 320 and 146 mV, 0.713 V
+     - 9.10, 108 and 74.3 mV, 0.429 V
+     - 9.31, 272 and 208 mV, 0.728 V
+     - gain at least 3, margins at least 0 mV
+   * - latch_cm
+     - ``signoff sim latch_cm --corner C``
+     - 1.16, 1.32 and 2.64 ns at 0.28, 0.40 and 0.58 V, no decision at 0.77 V
+     - 0.66, 0.69, 0.88 and 2.31 ns
+     - 0.66, 0.73, 1.22 and 6.43 ns
+     - 0.42, 0.44, 0.53 and 1.04 ns
+     - 1.33, 1.54 and 4.05 ns, no decision at 0.77 V
+     - 0.43, 0.45, 0.54 and 0.96 ns
+     - at most 10 ns from 0.28 to 0.58 V
+   * - decision
+     - ``signoff sim decision --corner C``
+     - 1.28 ns
+     - 1.04 ns
+     - 0.77 ns
+     - 0.68 ns
+     - 1.40 ns
+     - 0.70 ns
+     - at most 60 ns
+   * - offset
+     - ``signoff sim offset --corner C`` (nominal)
+     - code 15 held, 0.346 mV, span 10.23 mV, step 0.672 mV
+     - 0.283, 10.23 and 0.672 mV
+     - 0.287, 10.28 and 0.674 mV
+     - 0.272, 10.28 and 0.674 mV
+     - 0.295, 10.40 and 0.683 mV
+     - 0.334, 10.09 and 0.662 mV
+     - held at most 1.5 mV, span at least 10 mV, step at most 0.7 mV
+
+With the binary trim, which sank its current from the preamp outputs, the
+pair missed its margin at fast_low by 2.6 mV (120.4 mV of VDS against 123 mV,
+gain 6.33), because the fast, hot pair sat on a tail of 0.32 V while the low
+supply held the output common mode at 0.441 V. The unary trim's PMOS sources
+feed the outputs instead, which raises the output common mode to 0.490 V
+there, and the pair keeps 42.8 mV. The span has the least room at
+fast_highres (10.09 mV against 10 mV). The latch offset stays within
+0.083 mV, and on the binary trim the trip after a 0 and after a 1 differed by
+at most 0.009 mV at every crossing.
+
+Every bench at every crossing took 24 minutes of CPU with the binary trim, so
+the configuration runs each bench only where this table shows its figures to
+be worst. The
+driver bench runs at slow_hot, the latch bench at slow_lowres, the decision
+bench at slow_hot and slow_lowres, and the clock generator at fast_cold. The
+offset bench skips slow_high and fast_cold, whose trim conditions are those of
+the slow and fast corners and whose held offsets are the smallest. The
+switches and the preamp run at all six.

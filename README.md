@@ -4,9 +4,10 @@ ALDER is a 10-bit, 200 kS/s differential SAR ADC for the ECG channel of a
 wearable patch, on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V,
 0 to 85 C). Each input has a binary-weighted array of 1024 cap_cmim units of
 10 fF that samples on its bottom plates while the top plates sit at VCM. A
-preamplifier with a 5-bit tail-side offset trim drives a PMOS-input StrongARM
-latch, and a non-redundant successive-approximation register steers the
-drivers. A conversion takes 13 cycles of a 2.6 MHz clock.
+preamplifier with a 31-unit thermometer offset trim, decoded from five pins,
+drives a PMOS-input StrongARM latch, and a non-redundant
+successive-approximation register steers the drivers. A conversion takes 13
+cycles of a 2.6 MHz clock.
 
 ## 1 Changes from the 4-bit original
 
@@ -23,7 +24,8 @@ it to ten bits on this process.
 | The sequencer presets the slices to 1000000000 at edge 11      | SHIFT, COMP and MEM alone cannot load the first trial                    |
 | Bottom-plate sampling with separate arrays per input           | Differential input of 2 Vpp and a fixed top-plate common mode            |
 | Preamplifier ahead of a PMOS-input StrongARM latch              | Regeneration at the slow corner with the preamp's output common mode     |
-| 5-bit offset trim on the preamp tail                           | Comparator offset of a few millivolts against a 1.95 mV LSB              |
+| 5-bit offset trim at the preamp outputs                        | Comparator offset of a few millivolts against a 1.95 mV LSB              |
+| 31 unary trim units, decoded from the five trim pins           | One unit changes between adjacent codes, so mismatch gathers at no carry  |
 
 ## 2 Block diagram
 
@@ -38,6 +40,7 @@ instead of the inverted code.
  VREF ------> driver[b] -+   (b = 9..0, dummy)                  |          (+ trim)    ^
                                                          VCM -- topsw             TOPN (N side)
  COMP, CLK, RST_N --> register (SystemVerilog) --> SAMPLE, B[9:0], EOC, DOUT[9:0]
+ TRIM[4:0] --> decoder (SystemVerilog) --> TH[31:1], THB[31:1] --> trim units
 ```
 
 The blocks are placed in these files.
