@@ -9,6 +9,7 @@ import re
 from pathlib import Path
 
 from alder.bench import VCM
+from alder.netlist import DRAWN, comparator_netlist, defines
 from alder.ngspice import FATAL, SimulationError
 from alder.ngspice import run as ngspice_run
 from alder.trim import TrimError, trim
@@ -244,6 +245,16 @@ def decode_all(root, vdd=1.2):
 # Comparator bench deck
 # ------------------------------------------------------------------------------
 
+def comparator_levels(netlist, root):
+    """The hand-written comparator level to include beside a cell netlist
+    that holds only the three leaves; none where the netlist defines
+    alder_comparator itself (extracted, or the level that signoff copied)."""
+    comparator_netlist(netlist)
+    if defines(netlist, DRAWN):
+        return []
+    return [f".include {Path(root, COMPARATOR_LEVEL)}"]
+
+
 TEMP_LINE = re.compile(r"^\s*\.temp\b", re.I)
 VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=", re.I)
 
@@ -263,7 +274,7 @@ def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
     lines.append(f".temp {temp}")
     lines.append(f".param vdd={vdd}")
     lines.extend(netlist.splitlines())
-    lines.append(f".include {Path(root, COMPARATOR_LEVEL)}")
+    lines.extend(comparator_levels(netlist, root))
     lines += [
         f"VSUP vdd 0 dc {vdd}",
         f"VTOPP srcp 0 dc {VCM} pwl(0 {VCM} 1 {VCM})",

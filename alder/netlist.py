@@ -43,13 +43,28 @@ def _number(word):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
+def _transistors(lines):
+    count = 0
+    for words in lines:
+        if words[0][0].upper() == "X" and any(word.startswith("sg13_lv_") for word in words):
+            multiplier = [word[2:] for word in words if word.lower().startswith("m=")]
+            count += int(float(multiplier[0])) if multiplier else 1
+    return count
+
+
+def defines(text, name):
+    """True when the netlist holds a subcircuit of that name."""
+    return name.lower() in _bodies(text)
+
+
 def comparator_netlist(text):
     """(kind, transistors, capacitance in fF) of the comparator in a cell
-    netlist: kind is 'extracted layout' when the netlist holds the drawn cell
-    alder_comparator, and 'schematic' when it holds the three leaves. Every
+    netlist: kind is 'extracted layout' when the netlist's alder_comparator
+    holds transistors itself, and 'schematic' when the transistors are in the
+    three leaves (with or without the hand-written level over them). Every
     transistor counts with its m."""
     bodies = _bodies(text)
-    if DRAWN in bodies:
+    if DRAWN in bodies and _transistors(bodies[DRAWN]):
         kind, names = "extracted layout", [DRAWN]
     elif all(leaf in bodies for leaf in LEAVES):
         kind, names = "schematic", list(LEAVES)
@@ -57,12 +72,9 @@ def comparator_netlist(text):
         raise SimulationError("the netlist holds neither alder_comparator nor its three leaves")
     transistors, farads = 0, 0.0
     for name in names:
+        transistors += _transistors(bodies[name])
         for words in bodies[name]:
-            element = words[0][0].upper()
-            if element == "X" and any(word.startswith("sg13_lv_") for word in words):
-                multiplier = [word[2:] for word in words if word.lower().startswith("m=")]
-                transistors += int(float(multiplier[0])) if multiplier else 1
-            elif element == "C":
+            if words[0][0].upper() == "C":
                 if len(words) < 4:
                     raise SimulationError(f"capacitor line '{' '.join(words)}' has no value")
                 farads += _number(words[3])

@@ -11,12 +11,31 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from alder import adc, bench, comparator, ngspice, trim  # noqa: E402
+from alder import netlist as netlist_kind                      # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "cosim" / "alder_sar_cosim.so"
 LEVELS = ("spice/alder_dac_side.spice", "spice/alder_comparator.spice",
           "build/cosim/alder_trim_decoder.spice", "spice/alder_comparator_decoded.spice",
           "spice/alder_adc.spice")
+
+
+
+def levels(netlist):
+    """The hand-written levels to include: all of LEVELS, less the
+    comparator's own where the cell netlist defines alder_comparator (the
+    extracted layout)."""
+    if netlist_kind.defines(netlist, netlist_kind.DRAWN):
+        return [level for level in LEVELS if level != comparator.COMPARATOR_LEVEL]
+    return list(LEVELS)
+
+
+# The trim's bias node carries the gates of 95 long PMOS (about 20 pF) on
+# 3.5 uA, so from 0 V it settles in about 4 us, after the first conversion.
+# A run that scores its first conversion starts these nodes from the values
+# that a longer run of the same deck settles to (adc_trim.PortDecisions).
+BIAS = ("xadc.xcmp.xcmp.xtrim.ptrim", "xadc.xcmp.xcmp.nbias")
+BIAS_SETTLE = 6e-6         # run length that settles BIAS to within 0.1 mV (s)
 
 RESET_LOW = (5e-9, 60e-9)
 FIRST_EDGE = 0.5 * bench.PERIOD
@@ -71,17 +90,19 @@ TRACES = (["clk", "rst_n", "sample_l", "comp_l", "eoc_o", "vref"]
 
 
 def deck(header, netlist, vdd, vref, code, stop, inputs=None, control=None,
-         title="six DC levels", traces=TRACES):
+         title="six DC levels", traces=TRACES, settled=None):
     """Whole-ADC deck. INPUTS are the source values of VINP and VINN (the six
     levels' schedule by default) and CONTROL the lines after the transient
-    (the traces written to adc.dat by default). TRACES are the nets saved."""
+    (the traces written to adc.dat by default). TRACES are the nets saved.
+    SETTLED maps bias nodes to the volts that they start from (see BIAS)."""
+    start = "".join(f" v({node})={volts:.6f}" for node, volts in (settled or {}).items())
     if inputs is None:
         points_p, points_n = input_schedule(six_levels(vref))
         inputs = (pwl(points_p), pwl(points_n))
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
     trim_sources = "\n".join(f"VT{bit} t{bit} 0 {vdd * level:.4f}"
                              for bit, level in zip(range(4, -1, -1), bits))
-    includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    includes = "\n".join(f".include {ROOT / level}" for level in levels(netlist))
     half = bench.PERIOD / 2 - bench.EDGE_TIME
     saves = " ".join(f"v({trace})" for trace in traces)
     written = " ".join(f"v({trace})" for trace in TRACES)
@@ -156,7 +177,7 @@ AOBS [eoc_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout
 * nodes start charged because their decoupling takes microseconds.
 
 .ic v(vref)={vref} v(vcm)={bench.VCM} v(vinp)={bench.INPUT_CM} v(vinn)={bench.INPUT_CM}
-+ v(xadc.comp)=0 v(xadc.xcmp.xcmp.xlatch.compb)={vdd}
++ v(xadc.comp)=0 v(xadc.xcmp.xcmp.xlatch.compb)={vdd}{start}
 
 * Steps of up to 5 ns between edges give the figures of 1 ns steps at tt in
 * two thirds of the time.
@@ -257,8 +278,9 @@ def main():
 
     errors = [abs(int(got) - want) for got, want in
               zip(result["codes"][1:], result["ideal"][1:])]
-    print("adc: figures are from the schematic (transistor-level analog "
-          "blocks, register co-simulated)")
+    print("adc: figures are from transistor-level analog blocks with the "
+          "register co-simulated")
+    print(netlist_kind.describe(netlist))
     for want, got in zip(result["ideal"][1:], result["codes"][1:]):
         print(f"code_{want} = {got}")
     print(f"trim_code = {code}")

@@ -41,6 +41,24 @@ class PortDecisions:
         self.read_at = whole.edge_time(decision_edge) + READ_AFTER * bench.PERIOD
         self.stop = self.read_at + 2e-9
         self.runs = 0
+        self.settled = None
+
+    def settle(self):
+        """The bias nodes' volts at the end of a longer run of the same deck,
+        so that each decision starts from them (whole.BIAS)."""
+        if self.settled is None:
+            mid = (bench.INPUT_CM, bench.INPUT_CM)
+            control = "\n".join(f"meas tran bias_{k} find v({node}) at={whole.BIAS_SETTLE:.6e}"
+                                 for k, node in enumerate(whole.BIAS))
+            text = whole.deck(self.header, self.netlist, self.vdd, self.vref, 15,
+                              whole.BIAS_SETTLE + 2e-9,
+                              inputs=tuple(f"DC {volts:.9f}" for volts in mid),
+                              control=control, title="bias settling from reset",
+                              traces=whole.BIAS)
+            log = ngspice.run(text, "port_bias")
+            values = ngspice.figures(log, tuple(f"bias_{k}" for k in range(len(whole.BIAS))))
+            self.settled = {node: values[f"bias_{k}"] for k, node in enumerate(whole.BIAS)}
+        return self.settled
 
     def decide(self, code, vd):
         inputs = (f"DC {bench.INPUT_CM + vd / 2:.9f}", f"DC {bench.INPUT_CM - vd / 2:.9f}")
@@ -48,7 +66,8 @@ class PortDecisions:
                    f"meas tran trial_level find v(b8_l) at={self.read_at:.9e}")
         text = whole.deck(self.header, self.netlist, self.vdd, self.vref, code, self.stop,
                           inputs=inputs, control=control, title="one DC input from reset",
-                          traces=("clk", "rst_n", "sample_l", "b9_l", "b8_l"))
+                          traces=("clk", "rst_n", "sample_l", "b9_l", "b8_l"),
+                          settled=self.settle())
         log = ngspice.run(text, "port_decision")
         levels = ngspice.figures(log, ("msb_level", "trial_level"))
         self.runs += 1
@@ -101,6 +120,8 @@ def main():
     print(f"bare_code_port_offset_mv = {abs(bare_residual) * 1e3:.4f}")
     print(f"port_decisions = {ports.runs}")
     print(f"comparator_decisions = {comparator.runs}")
+    print("adc_trim: each decision starts its bias nodes from "
+          + ", ".join(f"{node} = {volts:.4f} V" for node, volts in ports.settled.items()))
     return 0
 
 

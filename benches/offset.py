@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alder import ngspice                                      # noqa: E402
 from alder.netlist import describe                             # noqa: E402
-from alder.comparator import COMPARATOR_LEVEL, LINES, VCM, Comparator, decode_all  # noqa: E402
+from alder.comparator import LINES, VCM, Comparator, comparator_levels, decode_all  # noqa: E402
 from alder.trim import CODES, TrimError, trim, trim_range, trip_point  # noqa: E402
 
 TRIM_VDD = 1.2
@@ -36,9 +36,13 @@ def dc_deck(header, netlist, root, decoder):
     lines = ["* alder trim shift per code"]
     lines += [line for line in header.splitlines()
               if not line.lower().startswith((".temp", ".param vdd"))]
-    lines += [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}", netlist,
-              f".include {Path(root, COMPARATOR_LEVEL)}",
-              f"VSUP vdd 0 dc {TRIM_VDD}",
+    lines += [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}", netlist]
+    lines += comparator_levels(netlist, root)
+    # The operating point before each sweep needs gmin stepping, which on the
+    # extracted layout can leave a node between two rppd bars singular for
+    # a step. 1 Tohm on every node moves no shift by more than 0.1 uV.
+    lines += [".option rshunt=1e12"]
+    lines += [f"VSUP vdd 0 dc {TRIM_VDD}",
               f"VTOPN topn 0 dc {VCM}",
               f"VTOPP topp 0 dc {VCM}",
               f"VCLK lck 0 dc {TRIM_VDD}"]

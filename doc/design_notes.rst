@@ -159,6 +159,18 @@ and the fix that was taken.
    took 12 to 13 minutes at every corner (``signoff sim signoff/alder.toml adc``).
    With steps of up to 5 ns the typical corner gave the same six codes, power
    and droop in 9 minutes.
+   The bottom-plate gates and drivers were then 38 unit instances a side,
+   repeated in proportion to each bit. With one gate and one driver a bit,
+   whose ``units`` parameter sets m on every device (16, 8, 4 and 2 on bits
+   9 to 6), the typical corner gave the same six codes, 25.272 uW and
+   0.0894 mV of droop in 5.98 CPU-minutes instead of 10.09 (``signoff sim
+   signoff/alder.toml adc --corner tt``, both versions run side by side on
+   a loaded machine, 8 min 15 s and 12 min 25 s of wall time). xschem
+   writes no parameter on the .subckt line of a leaf netlisted on its own,
+   so the default is a ``.param units=1`` in the leaf's body; ngspice lets
+   the instance's value override it (a driver with ``units=16`` drives 16.0
+   times the current of one with the default, and tests/test_dac_side.py
+   holds each bit's share).
 
 3.5 Mismatch draws follow the deck
    On two mismatch samples at tt (``signoff sim signoff/alder.toml adc_trim
@@ -191,6 +203,24 @@ and the fix that was taken.
    mended switch then loses 0.47 and 1.49 fC at fast
    (``signoff sim signoff/alder.toml topsw_leak --corner fast``).
 
+3.8 Trim bias slow to start
+   Trimming through the ports on mismatch sample 2 at tt
+   (``make adc-mismatch``, schematic), DOUT[9] read 1 at trim codes 0 and
+   31 alike, and the search stopped with "the offset lies outside the trim
+   range". Each port decision is one conversion from reset, 1.44 us long,
+   and the unary trim's bias node carries the gates of 95 PMOS of
+   1 x 28 um (about 20 pF) on the 3.5 uA of its reference branch: from
+   0 V it reached 0.80 V at 1 us and settles at 0.684 V after about 4 us,
+   so at the first decision every unit still drove several times its
+   current and the preamplifier's outputs sat at the rails. The binary
+   trim's sinks hung on the preamp's own bias, which settles in 0.3 us.
+   The port decisions now start the trim bias and NBIAS from the values
+   that a 6 us run of the same deck settles to (the same devices, so the
+   same mismatch draw); with them the decision reads 1 at code 0 and 0 at
+   code 31 on that sample. The six-level runs are unchanged, because their
+   first conversion is not scored. A part needs about 4 us after power-up
+   before its first valid conversion.
+
 4 Build and test
 ----------------
 
@@ -199,3 +229,28 @@ and the fix that was taken.
    with "externally-managed-environment" (PEP 668), so CI failed before it
    built anything. pytest and every Python bench now run from a virtual
    environment under build/venv, which ``make setup`` makes.
+
+5 Comparator layout
+-------------------
+
+5.1 Singular node between two bias resistor bars
+   On the extracted comparator, 8 of the first 17 mismatch samples at tt
+   stopped in the trim-shift sweep with "singular matrix: check node
+   xdut.r6.r2" (or another junction of the seven rppd bars), while the
+   schematic's single rppd never did (``signoff sim signoff/alder.toml
+   offset``). Each sweep's operating point needs gmin stepping, because the
+   SR latch has two stable states, and during the stepping a node between
+   two bars was left without a conductance for one step. The sweep deck
+   now puts 1 Tohm on every node (``.option rshunt=1e12``), as the
+   decision deck already did; on the failing sample the 32 shifts moved by
+   0.1 uV at most.
+
+5.2 Hand-written level taken for the extraction
+   The first check of which comparator a bench simulates took any netlist
+   that defines alder_comparator for the extracted layout. Under
+   ``--schematic`` signoff copies the hand-written level, which also
+   defines alder_comparator but holds only the three leaf instances, so the
+   offset bench stopped with "the extracted layout comparator holds no
+   transistors". A netlist is now extracted only where alder_comparator
+   holds transistors itself, and the hand-written level is included only
+   where the netlist does not define the cell at all (tests/test_netlist.py).

@@ -70,8 +70,8 @@ runs in section 2.
        in 4096 points at 200 kS/s.
      - medium
      - Trim slip as the circuit fault; sine at bin 205 (10.009766 kHz).
-     - fault trim_lsb_double (trim_step row); the model's unit test
-       (not built)
+     - fault trim_unit_double (trim_step row, on the schematic and the
+       layout alike); the model's unit test (not built)
      - fault see 2; model open
    * - R7
      - SHIFT, COMP and MEM cannot load 1000000000, so every conversion would
@@ -200,7 +200,9 @@ runs in section 2.
 ------
 
 Every run below is on the schematic, with the wire loads estimated in the
-cells. Each names the command that made it. ``signoff sim`` stands for
+cells, unless it says extracted: the drawn comparator's extraction, in which
+parallel devices on the same nets are merged and every capacitance is kept.
+Each names the command that made it. ``signoff sim`` stands for
 ``signoff sim signoff/alder.toml``. Figures that miss their budget are kept,
 with the change that followed.
 
@@ -233,9 +235,9 @@ with the change that followed.
      - decision at input common modes 0.28, 0.40, 0.58 and 0.77 V: 0.67, 0.72, 1.04 and 4.29 ns at tt; 0.43, 0.45, 0.54 and 0.96 ns at fast; 1.33, 1.54 and 4.05 ns at slow, where 0.77 V gives no decision within 20 mV (the preamp's output common mode there is 0.42 V). Latch offset at most 0.083 mV. The 20-sample runs (``make comparator-latch``) were not run
      - decision well inside the 60 ns budget at the preamp's output common mode
    * - R2
-     - ``signoff sim decision --corner slow``
-     - 1.53 ns at 1 mV beyond the trip point with the unary trim (1.29 ns with the binary trim)
-     - at most 60 ns
+     - ``signoff sim decision --corner slow``; ``signoff run signoff/alder_comparator.toml``
+     - schematic: 1.53 ns at 1 mV beyond the trip point with the unary trim (1.29 ns with the binary trim). Extracted: 4.94 ns at slow, 2.95 ns at tt and 2.06 ns at fast; the latch's nodes carry 14 to 28 fF of drawn wire each, which the schematic has no estimate for
+     - at most 60 ns; the plan's latch budget 10 ns
    * - R3
      - ``make comparator-preamp``
      - binary trim: gain at VCM 0.475 V 7.72 slow, 8.22 tt, 8.31 fast; at slow 7.85 at 0.40 V, 7.63 at 0.55 V and 6.97 at 0.60 V; pair and tail VDS margins at slow 90 and 79 mV; output common mode 0.417, 0.532 and 0.638 V. VCM is set to 0.475 V. Unary trim: gain 8.83 slow, 9.42 tt, 9.49 fast; at slow 9.12 at 0.40 V and 8.47 at 0.60 V; margins at slow 125 and 80 mV; output common mode 0.452, 0.577 and 0.695 V
@@ -246,15 +248,15 @@ with the change that followed.
      - at most 2 fC (0.1 LSB on 10.24 pF)
    * - R4
      - ``python3 -m pytest tests/test_trim.py``; ``signoff sim offset --corner C`` (20 samples)
-     - all trim tests pass; binary trim: held offset at most 0.43 mV at tt, 0.68 mV at slow and 0.93 mV at fast; unary trim: at most 0.27 mV at tt, 0.26 mV at slow and 1.03 mV at fast, untrimmed sigma 1.33 mV at tt
+     - all trim tests pass; binary trim: held offset at most 0.43 mV at tt, 0.68 mV at slow and 0.93 mV at fast; unary trim on the schematic: at most 0.27 mV at tt, 0.26 mV at slow and 1.03 mV at fast, untrimmed sigma 1.33 mV at tt; on the extracted layout: at most 0.29 mV at tt, 0.47 mV at slow and 0.51 mV at fast, untrimmed sigma 0.95 mV at tt and 0.65 mV of systematic offset on nominal devices (kept code 14)
      - at most 1.5 mV
    * - R5
      - ``signoff sim adc --corner C``
      - VREF droop at the decision edges at most 0.089 mV at tt, 0.098 mV at slow and 0.081 mV at fast
      - well under 1 LSB (1.95 mV)
    * - R6
-     - ``signoff run signoff/alder.toml --only faults``
-     - under the trim_lsb_double fault trim_step reads 1.367 to 1.370 mV at the three corners and fails, so the fault is caught; the model is not built
+     - ``signoff run signoff/alder.toml --only faults`` (binary trim); the unary trim's fault by hand: the patch applied to a copy, ``tools/gen_trim.py``, ``make netlists layout``, then ``signoff sim signoff/alder.toml offset --corner tt`` there (extracted)
+     - binary trim: under trim_lsb_double trim_step read 1.367 to 1.370 mV at the three corners and failed. Unary trim: under trim_unit_double (unit 16 drawn twice, in the generator and the layout script) LVS still matches and trim_step reads 1.319 mV on the extracted comparator (1.304 to 1.346 mV on 20 samples), so the row fails; CI's ``signoff run`` plants it again. The model is not built
      - trim_step fails under the fault
    * - R7
      - ``signoff sim logic``
@@ -262,7 +264,7 @@ with the change that followed.
      - 0 failures
    * - R8
      - ``signoff sim offset --corner C``
-     - trip after a 0 and after a 1 differ by 0.005 mV or less at every corner on nominal devices, with either trim
+     - trip after a 0 and after a 1 differ by 0.005 mV or less at every corner on nominal devices on the schematic, with either trim, and by 0.014 mV or less on the extracted layout
      - well under the 1.2 mV of the failing case
    * - R9
      - ``make dac-clkgen-overlap`` (tt and slow)
@@ -280,6 +282,26 @@ with the change that followed.
      - ``signoff sim noise --corner tt``
      - 0.113 mV rms with the unary trim: preamp 0.096 mV, latch 0.562 mV at its own input divided by the preamp's gain of 9.42 (0.060 mV); 0.121 mV with the binary trim
      - at most 0.4 mV rms
+   * - L2
+     - ``signoff sim offset`` (20 samples at each of tt, slow and fast)
+     - largest step between adjacent codes with mismatch: 0.686 mV on the schematic and 0.688 mV on the extracted layout (tt, sample 12; 60 values from 0.669 to 0.688). Met at the first attempt with the unary trim, so no further attempt was recorded
+     - at most 0.7 mV
+   * - L5
+     - ``signoff run signoff/alder_crossings.toml``
+     - see the crossing table below
+     - the plan's budgets and the specification's limits
+   * - layout
+     - ``signoff run signoff/alder_comparator.toml`` (extracted)
+     - DRC no violation, LVS 127 devices and 68 ports match, 94,658 um2, 3684 fF of wiring; decision 4.94 ns at slow. The layout fault trim_wrong_output (one trim switch drawn to OUTN) is caught by LVS (``signoff run signoff/alder_comparator.toml --only faults``)
+     - DRC and LVS clean, decision at most 60 ns
+   * - layout
+     - ``signoff sim offset --corner tt`` on nominal devices, with ``--schematic`` and without
+     - one offset run takes 46.0 s on the schematic and 63.8 s on the merged extraction (1.39 times); the extraction keeps its 718 transistors as 130 merged devices
+     - at most 1.5 times the schematic's
+   * - layout
+     - ``signoff sim kit_rules``
+     - LU.b 0, wide-line spacing on Metal1 0, Metal2 to 5 0, past 10 um 0, TopMetal2 0
+     - 0
 
 Each block's shortest bench was also run once at the six crossings of the
 specification's ranges that the three sign-off corners miss, with the top

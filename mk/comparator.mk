@@ -3,7 +3,10 @@
 # ==============================================================================
 
 COMPARATOR_OUT   := build/comparator
-COMPARATOR_CELLS := $(addprefix build/schematic/,alder_preamp.spice alder_trim.spice alder_latch.spice)
+# The benches simulate the drawn comparator's extraction, which signoff makes
+# from the GDS and checks against these schematics.
+COMPARATOR_CELLS := $(addprefix build/schematic/,alder_preamp.spice alder_trim.spice alder_latch.spice) \
+                    build/layout/alder_comparator.gds
 
 .PHONY: comparator-review comparator-preamp comparator-latch comparator-crossings comparator-test
 

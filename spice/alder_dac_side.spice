@@ -20,76 +20,25 @@ XTOP TOP VCM TS VDD VSS alder_topsw
 * ------------------------------------------------------------------------------
 * Bottom-plate gates and drivers
 * ------------------------------------------------------------------------------
-* One gate and one driver serve 32 units, so bits 9 to 5 repeat them in
-* proportion and bits 4 to 0 and the dummy take one each.
+* One unit gate and one unit driver serve 32 capacitor units, so bits 9 to 6
+* take 16, 8, 4 and 2 of them in parallel (the leaves' units parameter, which
+* sets m on each device) and bits 5 to 0 and the dummy take one each.
 
 * bit 9
-XGATE9_0  VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_1  VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_2  VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_3  VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_4  VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_5  VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_6  VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_7  VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_8  VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_9  VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_10 VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_11 VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_12 VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_13 VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_14 VIN BOT9 BS BSB VDD VSS alder_tgate
-XGATE9_15 VIN BOT9 BS BSB VDD VSS alder_tgate
-XDRIVE9_0  D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_1  D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_2  D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_3  D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_4  D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_5  D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_6  D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_7  D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_8  D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_9  D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_10 D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_11 D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_12 D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_13 D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_14 D9 EN ENB BOT9 VREF VDD VSS alder_driver
-XDRIVE9_15 D9 EN ENB BOT9 VREF VDD VSS alder_driver
+XGATE9    VIN BOT9 BS BSB VDD VSS alder_tgate units=16
+XDRIVE9    D9 EN ENB BOT9 VREF VDD VSS alder_driver units=16
 
 * bit 8
-XGATE8_0  VIN BOT8 BS BSB VDD VSS alder_tgate
-XGATE8_1  VIN BOT8 BS BSB VDD VSS alder_tgate
-XGATE8_2  VIN BOT8 BS BSB VDD VSS alder_tgate
-XGATE8_3  VIN BOT8 BS BSB VDD VSS alder_tgate
-XGATE8_4  VIN BOT8 BS BSB VDD VSS alder_tgate
-XGATE8_5  VIN BOT8 BS BSB VDD VSS alder_tgate
-XGATE8_6  VIN BOT8 BS BSB VDD VSS alder_tgate
-XGATE8_7  VIN BOT8 BS BSB VDD VSS alder_tgate
-XDRIVE8_0  D8 EN ENB BOT8 VREF VDD VSS alder_driver
-XDRIVE8_1  D8 EN ENB BOT8 VREF VDD VSS alder_driver
-XDRIVE8_2  D8 EN ENB BOT8 VREF VDD VSS alder_driver
-XDRIVE8_3  D8 EN ENB BOT8 VREF VDD VSS alder_driver
-XDRIVE8_4  D8 EN ENB BOT8 VREF VDD VSS alder_driver
-XDRIVE8_5  D8 EN ENB BOT8 VREF VDD VSS alder_driver
-XDRIVE8_6  D8 EN ENB BOT8 VREF VDD VSS alder_driver
-XDRIVE8_7  D8 EN ENB BOT8 VREF VDD VSS alder_driver
+XGATE8    VIN BOT8 BS BSB VDD VSS alder_tgate units=8
+XDRIVE8    D8 EN ENB BOT8 VREF VDD VSS alder_driver units=8
 
 * bit 7
-XGATE7_0  VIN BOT7 BS BSB VDD VSS alder_tgate
-XGATE7_1  VIN BOT7 BS BSB VDD VSS alder_tgate
-XGATE7_2  VIN BOT7 BS BSB VDD VSS alder_tgate
-XGATE7_3  VIN BOT7 BS BSB VDD VSS alder_tgate
-XDRIVE7_0  D7 EN ENB BOT7 VREF VDD VSS alder_driver
-XDRIVE7_1  D7 EN ENB BOT7 VREF VDD VSS alder_driver
-XDRIVE7_2  D7 EN ENB BOT7 VREF VDD VSS alder_driver
-XDRIVE7_3  D7 EN ENB BOT7 VREF VDD VSS alder_driver
+XGATE7    VIN BOT7 BS BSB VDD VSS alder_tgate units=4
+XDRIVE7    D7 EN ENB BOT7 VREF VDD VSS alder_driver units=4
 
 * bit 6
-XGATE6_0  VIN BOT6 BS BSB VDD VSS alder_tgate
-XGATE6_1  VIN BOT6 BS BSB VDD VSS alder_tgate
-XDRIVE6_0  D6 EN ENB BOT6 VREF VDD VSS alder_driver
-XDRIVE6_1  D6 EN ENB BOT6 VREF VDD VSS alder_driver
+XGATE6    VIN BOT6 BS BSB VDD VSS alder_tgate units=2
+XDRIVE6    D6 EN ENB BOT6 VREF VDD VSS alder_driver units=2
 
 * bit 5
 XGATE5    VIN BOT5 BS BSB VDD VSS alder_tgate

@@ -5,6 +5,7 @@
 import pytest
 
 from alder.ngspice import SimulationError
+from alder.comparator import comparator_levels
 from alder.netlist import comparator_netlist, describe
 
 SCHEMATIC = """* The cells of bench offset
@@ -67,3 +68,31 @@ def test_description_names_the_source():
 def test_bad_netlist_fails(text):
     with pytest.raises(SimulationError):
         comparator_netlist(text)
+
+
+# The level that signoff copies beside the leaves under --schematic: an
+# alder_comparator that holds leaf instances and no transistor of its own.
+LEVEL = """.subckt alder_comparator TOPP TOPN LCK COMP VDD VSS
+XPRE TOPP TOPN OUTP OUTN NBIAS VDD VSS alder_preamp
+XLATCH OUTP OUTN LCK COMP VDD VSS alder_latch
+.ends
+"""
+
+
+def test_hand_written_level_over_leaves_is_schematic():
+    assert comparator_netlist(LEVEL + SCHEMATIC) == ("schematic", 256 + 1 + 1 + 1 + 3, 0.0)
+
+
+@pytest.mark.parametrize("text, included", [
+    (SCHEMATIC, True),
+    (LEVEL + SCHEMATIC, False),
+    (EXTRACTED, False),
+])
+def test_level_is_included_only_beside_bare_leaves(text, included):
+    levels = comparator_levels(text, "/root")
+    assert levels == ([".include /root/spice/alder_comparator.spice"] if included else [])
+
+
+def test_level_of_a_netlist_without_comparator_fails():
+    with pytest.raises(SimulationError):
+        comparator_levels("", "/root")
