@@ -258,9 +258,13 @@ def test_trim_range_rejects_missing_codes():
 def test_deck_takes_the_trim_condition():
     from alder.comparator import comparator_deck
     header = ".lib models.lib mos_ff\n.temp 85\n.param vdd=1.32\n.param vref=1.0\n"
-    lines = comparator_deck(header, ".subckt cell A\n.ends\n", "/project", vdd=1.2, temp=27)
+    leaves = "".join(f".subckt {leaf} A\nXM A A A A sg13_lv_nmos w=1u l=1u\n.ends\n"
+                     for leaf in ("alder_preamp", "alder_trim", "alder_latch"))
+    lines = comparator_deck(header, leaves, "/project", vdd=1.2, temp=27)
     assert ".temp 85" not in lines and ".param vdd=1.32" not in lines
     assert ".temp 27" in lines and ".param vdd=1.2" in lines
     assert ".lib models.lib mos_ff" in lines and ".param vref=1.0" in lines
-    assert any(line.startswith("XDUT topp topn lck t4 t3 t2 t1 t0 comp") for line in lines)
+    assert any(line.startswith("XDUT topp topn lck th1 th2 ") and " thb31 comp vdd 0 " in line
+               for line in lines)
+    assert ".include /project/spice/alder_comparator.spice" in lines
     assert lines[-1] == ".end"
