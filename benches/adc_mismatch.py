@@ -61,8 +61,7 @@ def main():
     same_draw = codes[7] == 511 and codes[8] == 512
     print(f"same_draw = {int(same_draw)}")
     print(f"port_decisions = {ports.runs}")
-    print("adc_mismatch: each port decision starts its bias nodes from "
-          + ", ".join(f"{node} = {volts:.4f} V" for node, volts in ports.settled.items()))
+    print(f"adc_mismatch: {ports.bias_line()}")
     return 0
 
 

@@ -60,6 +60,10 @@ class PortDecisions:
             self.settled = {node: values[f"bias_{k}"] for k, node in enumerate(whole.BIAS)}
         return self.settled
 
+    def bias_line(self):
+        return ("each port decision starts its bias nodes from "
+                + ", ".join(f"{node} = {volts:.4f} V" for node, volts in self.settle().items()))
+
     def decide(self, code, vd):
         inputs = (f"DC {bench.INPUT_CM + vd / 2:.9f}", f"DC {bench.INPUT_CM - vd / 2:.9f}")
         control = (f"meas tran msb_level find v(b9_l) at={self.read_at:.9e}\n"
@@ -120,8 +124,7 @@ def main():
     print(f"bare_code_port_offset_mv = {abs(bare_residual) * 1e3:.4f}")
     print(f"port_decisions = {ports.runs}")
     print(f"comparator_decisions = {comparator.runs}")
-    print("adc_trim: each decision starts its bias nodes from "
-          + ", ".join(f"{node} = {volts:.4f} V" for node, volts in ports.settled.items()))
+    print(f"adc_trim: {ports.bias_line()}")
     return 0
 
 

@@ -8,7 +8,7 @@ COMPARATOR_OUT   := build/comparator
 COMPARATOR_CELLS := $(addprefix build/schematic/,alder_preamp.spice alder_trim.spice alder_latch.spice) \
                     build/layout/alder_comparator.gds
 
-.PHONY: comparator-review comparator-preamp comparator-latch comparator-crossings comparator-test
+.PHONY: comparator-review comparator-preamp comparator-latch comparator-test
 
 comparator-review: comparator-preamp comparator-latch
 
@@ -35,18 +35,6 @@ comparator-latch: $(COMPARATOR_CELLS)
 	  --out $(COMPARATOR_OUT)/latch_cm_slow
 	$(SIGNOFF) sim $(CONFIG) latch_cm --corner fast --samples 20 \
 	  --out $(COMPARATOR_OUT)/latch_cm_fast
-
-# ------------------------------------------------------------------------------
-# Held trim code at the crossing corners
-# ------------------------------------------------------------------------------
-# Fast process and hot at the lowest supply, and slow process and cold at the
-# highest, neither of which is a sign-off corner.
-
-comparator-crossings: $(COMPARATOR_CELLS)
-	$(SIGNOFF) sim $(CONFIG) offset --corner fast --at vdd=1.08 --samples 20 \
-	  --out $(COMPARATOR_OUT)/offset_fast_low
-	$(SIGNOFF) sim $(CONFIG) offset --corner slow --at vdd=1.32 --samples 20 \
-	  --out $(COMPARATOR_OUT)/offset_slow_high
 
 # ------------------------------------------------------------------------------
 # Trim procedure

@@ -97,44 +97,74 @@ Vd = VINP - VINN and LSB = 2 VREF / 1024 = 1.953 mV.
 
 ## 4 Results
 
-The table lists every row of the specification with the worst figure of its
-runs, the command that made it and whether it comes from the schematic, an
-extracted layout or the model. No layout and no model exist yet. The rows not
-met yet and the parts not built yet are listed in signoff/pending. `signoff
-sim` stands for `signoff sim signoff/alder.toml`, and C for the corner (tt,
-slow and fast as the specification defines them).
+The table lists every row of the specification, and the project's own rows,
+with the worst figure of its runs, the command that made it and whether it
+comes from the schematic, the extracted layout or the model. The comparator
+rows run on the drawn comparator's extraction (parallel devices on the same
+nets merged, every capacitance kept), and their benches print its device
+count and capacitance (718 transistors, 3684 fF). The code-error and power
+rows name schematic transistors, so the whole-ADC benches keep the
+schematic comparator, which carries no wire loads of its own. No model
+exists yet. The rows not met yet and the parts not built yet are listed in
+signoff/pending. `signoff sim` stands for `signoff sim signoff/alder.toml`,
+CI for `signoff run signoff/alder.toml` in `make check` from a clean clone,
+and C for the corner (tt, slow and fast as the specification defines them).
 
 | Row                 | Limit                     | Result                                                 | Source    | Run                                  |
 |---------------------|---------------------------|--------------------------------------------------------|-----------|--------------------------------------|
-| code_error_typ      | at most 1 LSB, tt         | 0 LSB (six codes exact)                                | schematic | `make six-levels`                    |
-| code_error          | at most 2 LSB             | 0 LSB at tt, slow and fast                             | schematic | `signoff sim adc --corner C`         |
-| power               | at most 100 uW, tt        | 23.06 uW (16.10 slow, 34.31 fast)                      | schematic | `signoff sim adc --corner C`         |
-| offset_trimmed      | at most 1.5 mV            | 0.93 mV (fast, worst of 20), 0.43 tt, 0.68 slow        | schematic | `signoff sim offset --corner C`      |
-| port_trimmed_offset | at most 1.5 mV (own row)  | 0.17 mV nominal, 0.076 and 0.006 mV on samples 1 and 2 | schematic | `signoff sim adc_trim --corner tt`, also with `--samples 2` |
-| trim_span           | at least 10 mV            | 10.39 mV (slow), 10.42 tt, 10.44 fast                  | schematic | `signoff sim offset --corner C`      |
-| trim_step           | at most 0.7 mV            | 0.685 mV (fast), 0.685 tt, 0.684 slow                  | schematic | `signoff sim offset --corner C`      |
-| noise               | at most 0.4 mV rms        | 0.121 mV rms, estimate                                 | schematic | `signoff sim noise --corner tt`      |
-| decision_time       | at most 60 ns, slow       | 1.29 ns                                                | schematic | `signoff sim decision --corner slow` |
-| offset_sigma        | at most 3 mV (stretch)    | 1.49 mV (fast, 20), 1.48 tt, 1.44 slow                 | schematic | `signoff sim offset --corner C`      |
+| code_error_typ      | at most 1 LSB, tt         | @ADC_TT@                                | schematic | CI                    |
+| code_error          | at most 2 LSB             | @ADC_ALL@                             | schematic | CI         |
+| power               | at most 100 uW, tt        | @POWER@                      | schematic | CI         |
+| offset_trimmed      | at most 1.5 mV            | 0.506 mV (fast, sample 5 of 20), 0.295 tt, 0.467 slow  | extracted | `signoff sim offset`                 |
+| port_trimmed_offset | at most 1.5 mV (own row)  | @PORT@ | schematic | `signoff sim adc_trim --corner tt` |
+| trim_span           | at least 10 mV            | 10.221 mV (slow), 10.255 tt, 10.274 fast               | extracted | `signoff sim offset`                 |
+| trim_step           | at most 0.7 mV            | 0.6737 mV (fast), 0.6734 tt, 0.6720 slow               | extracted | `signoff sim offset`                 |
+| trim_step_mismatch  | at most 0.7 mV (own row)  | 0.6879 mV (tt, sample 12; 60 samples from 0.6689)      | extracted | `signoff sim offset`                 |
+| noise               | at most 0.4 mV rms        | 0.080 mV rms, estimate (preamp 0.069, latch 0.350 / gain 8.85) | extracted | `signoff sim noise --corner tt` |
+| decision_time       | at most 60 ns, slow       | 4.94 ns (2.95 tt, 2.06 fast)                           | extracted | `signoff sim decision`; `signoff run signoff/alder_comparator.toml` |
+| offset_sigma        | at most 3 mV (stretch)    | 0.948 mV (tt, 20 samples)                              | extracted | `signoff sim offset`                 |
+| kit_rule_violations | 0 (own row)               | 0 (LU.b and wide-line spacing on the drawn comparator) | layout    | `signoff sim kit_rules`              |
 | sndr                | at least 57 dB            | not built (the model)                                  | none      | listed in signoff/pending            |
 | model_agreement     | at most 1 LSB             | not built (the model)                                  | none      | listed in signoff/pending            |
 | dnl                 | at most 0.5 LSB (stretch) | not built (the model)                                  | none      | listed in signoff/pending            |
-| logic_bench         | 0 failures                | 0 over all 1024 codes                                  | RTL       | `signoff sim logic`                  |
-| logic_reset         | 0 unknowns                | 0                                                      | RTL       | `signoff sim logic`                  |
-| route_violations    | 0                         | 0                                                      | routed    | `signoff sim flow`                   |
-| setup_slack_slow    | at least 0 ns             | 131.15 ns                                              | routed    | `signoff sim flow`                   |
-| hold_slack_slow     | at least 0 ns             | 0.369 ns                                               | routed    | `signoff sim flow`                   |
-| setup_slack_fast    | at least 0 ns             | 131.54 ns                                              | routed    | `signoff sim flow`                   |
-| hold_slack_fast     | at least 0 ns             | 0.095 ns                                               | routed    | `signoff sim flow`                   |
+| logic_bench         | 0 failures                | @LOGIC@                  | RTL       | CI                  |
+| logic_reset         | 0 unknowns                | @RESET@                                                      | RTL       | CI                  |
+| route_violations    | 0                         | @ROUTE@                                                      | routed    | CI                   |
+| setup_slack_slow    | at least 0 ns             | @SSS@                                              | routed    | CI                   |
+| hold_slack_slow     | at least 0 ns             | @HSS@                                               | routed    | CI                   |
+| setup_slack_fast    | at least 0 ns             | @SSF@                                              | routed    | CI                   |
+| hold_slack_fast     | at least 0 ns             | @HSF@                                               | routed    | CI                   |
+
+The drawn comparator itself is signed off in signoff/alder_comparator.toml
+(`signoff run signoff/alder_comparator.toml`): no DRC violation in the kit's
+deck, LVS matches (127 devices, 68 ports), 94,658 um2, and decision_time
+4.94 ns at slow on its extraction. On nominal devices the layout adds
+0.65 mV of systematic offset at tt, which the trim takes out (kept code 14
+instead of 15).
 
 The trim_span and trim_step rows are judged on nominal devices, as the
-specification gives them without samples. With mismatch, the largest step
-between adjacent codes lies between 0.70 and 1.13 mV over the 60 samples of
-the offset runs, while the held offset stays within its row. The whole-ADC
-run (`signoff sim adc --corner C`) takes about 8 minutes a corner on one
-thread.
+specification gives them without samples; trim_step_mismatch holds the step
+on the 60 mismatch samples of the offset runs, where the span lies between
+10.075 and 10.431 mV.
+
+Two whole-converter runs outside CI complete the picture.
+
+- With the extracted comparator (`make adc-extracted`, tt): the six levels
+  read exactly (991, 31, 512, 255, 766, 511) with trim code 14, 25.615 uW
+  and 0.0894 mV of VREF droop; the run took 15 min 29 s.
+- With mismatch (`make adc-mismatch`, two samples at tt, schematic): @MISMATCH@
+
+The whole-ADC run (`signoff sim adc --corner C`) takes about 6 CPU-minutes
+a corner on one thread since the DAC's gates and drivers became one
+instance a bit (design notes, section 3.4).
 
 ## 5 Offset trim on the tester
+
+The trim is 31 equal PMOS current units of 1 x 28 um, biased from a replica
+that 59 of the tail's cells feed. The decoder turns TRIM[4:0] into a
+thermometer, so code k steers units 1 to k to OUTP and the rest to OUTN,
+and adjacent codes differ by one unit: a step of about 0.674 mV at the
+comparator's input, 31 steps spanning about 10.25 mV either way.
 
 COMP is not a port, so a tester trims through DOUT. The first trial's
 threshold lies at Vd = +LSB/2, because both dummy units go to VSS. The
@@ -147,17 +177,21 @@ runs the same procedure with `input_offset` at 0. Trimming at Vd = 0 through
 DOUT would leave about half an LSB of offset.
 
 The adc_trim bench runs this procedure on the whole ADC, each decision a
-transient of the transistor-level converter from reset. On the schematic
-(`signoff sim adc_trim --corner tt`) it keeps code 15 on nominal devices
-with 0.17 mV left at the boundary, as the bare comparator's trim does. On mismatch samples only the trim through the ports is valid,
-because a deck of the comparator alone draws other mismatch values than the
-same comparator inside the ADC.
+transient of the transistor-level converter from reset. The trim's bias node
+carries about 20 pF of gate and needs about 4 us after power-up to settle,
+so a part's first conversions after power-up are not valid, and each
+decision of the bench starts that node from the value that a longer run of
+the same deck settles to (design notes, section 3.8). On mismatch samples
+only the trim through the ports is valid, because a deck of the comparator
+alone draws other mismatch values than the same comparator inside the ADC.
 
 ## 6 Building and testing
 
-The project needs ngspice (with libngspice), xschem, Verilator, Icarus
-Verilog, Yosys, OpenROAD-flow-scripts, the IHP SG13G2 PDK under PDK_ROOT and
-`signoff`, the sign-off command installed on the design machines. Only a last
+The project needs ngspice (with libngspice), xschem, Magic, Netgen,
+Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts, the IHP SG13G2 PDK
+under PDK_ROOT and `signoff`, the sign-off command installed on the design
+machines. Python packages (numpy, pytest, KLayout's module) come from
+requirements.txt into a virtual environment under build/venv. Only a last
 line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -165,14 +199,14 @@ Two commands do all the set-up on a fresh machine.
 
 | Command           | Does                                                                          |
 |-------------------|-------------------------------------------------------------------------------|
-| `make six-levels` | builds the netlists and the co-simulation library, then converts the six levels at the typical corner |
-| `make check`      | builds everything, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
+| `make six-levels` | builds the netlists, the co-simulation library and the comparator layout, then converts the six levels at the typical corner |
+| `make check`      | builds everything, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, side by side |
 
 CI runs .ci/run, which installs what it needs and calls `make check`.
-From a clean clone with an empty HOME it took 23 min 41 s on 8 cores and
-ended with SIGNOFF OPEN (the specification rows 23 min, the planted faults
-35 s). The open rows are sndr and model_agreement, both waiting for the
-model.
-Block runs are make targets outside CI (`make comparator-review`,
-`make dac-benches`), and their results are kept in the design review,
-section 2. `make comparator-crossings` has not been run yet.
+@CI@
+
+Runs outside CI are make targets: `make layout` (the comparator's GDS and
+merged extraction), `make layout-png` (the picture above),
+`make adc-extracted`, `make adc-mismatch`, `make crossings`,
+`make comparator-review` and `make dac-benches`. Their results are kept
+above and in the design review, section 2.
