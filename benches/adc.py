@@ -30,13 +30,6 @@ def levels(netlist):
     return list(LEVELS)
 
 
-# The trim's bias node carries the gates of 95 long PMOS (about 20 pF) on
-# 3.5 uA, so from 0 V it settles in about 4 us, after the first conversion.
-# A run that scores its first conversion starts these nodes from the values
-# that a longer run of the same deck settles to (adc_trim.PortDecisions).
-BIAS = ("xadc.xcmp.xcmp.xtrim.ptrim", "xadc.xcmp.xcmp.nbias")
-BIAS_SETTLE = 6e-6         # run length that settles BIAS to within 0.1 mV (s)
-
 RESET_LOW = (5e-9, 60e-9)
 FIRST_EDGE = 0.5 * bench.PERIOD
 SETTLED_RAIL = 0.1
@@ -90,12 +83,16 @@ TRACES = (["clk", "rst_n", "sample_l", "comp_l", "eoc_o", "vref"]
 
 
 def deck(header, netlist, vdd, vref, code, stop, inputs=None, control=None,
-         title="six DC levels", traces=TRACES, settled=None):
+         title="six DC levels", traces=TRACES, from_op=False):
     """Whole-ADC deck. INPUTS are the source values of VINP and VINN (the six
     levels' schedule by default) and CONTROL the lines after the transient
     (the traces written to adc.dat by default). TRACES are the nets saved.
-    SETTLED maps bias nodes to the volts that they start from (see BIAS)."""
-    start = "".join(f" v({node})={volts:.6f}" for node, volts in (settled or {}).items())
+    FROM_OP starts the transient from an operating point, with the .ic nodes
+    held there, instead of from the .ic nodes alone (uic)."""
+    # The operating point of the whole converter needs 1 Tohm on every node
+    # to converge on some mismatch draws; it moves no node measurably.
+    start = "" if from_op else " uic"
+    shunt = ".option rshunt=1e12\n" if from_op else ""
     if inputs is None:
         points_p, points_n = input_schedule(six_levels(vref))
         inputs = (pwl(points_p), pwl(points_n))
@@ -172,17 +169,20 @@ AOBS [eoc_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout
 * Start-up state
 * ------------------------------------------------------------------------------
 * At the slow corner no operating point of the whole converter converges, so
-* the transient starts from these nodes with the rest at 0 V and settles in
-* the first conversion, which is not scored. The reference and common-mode
-* nodes start charged because their decoupling takes microseconds.
+* the six-level transient starts from these nodes with the rest at 0 V and
+* settles in the first conversion, which is not scored. The reference and
+* common-mode nodes start charged because their decoupling takes
+* microseconds. A run that scores its first conversion starts from an
+* operating point at tt instead, with these nodes held there, because the
+* trim's bias node needs about 4 us from 0 V.
 
 .ic v(vref)={vref} v(vcm)={bench.VCM} v(vinp)={bench.INPUT_CM} v(vinn)={bench.INPUT_CM}
-+ v(xadc.comp)=0 v(xadc.xcmp.xcmp.xlatch.compb)={vdd}{start}
++ v(xadc.comp)=0 v(xadc.xcmp.xcmp.xlatch.compb)={vdd}
 
 * Steps of up to 5 ns between edges give the figures of 1 ns steps at tt in
 * two thirds of the time.
 .save {saves} vdd#branch vrefs#branch
-.tran 1n {stop:.6e} 0 5n uic
+{shunt}.tran 1n {stop:.6e} 0 5n{start}
 
 .control
 run

@@ -61,7 +61,7 @@ def main():
     same_draw = codes[7] == 511 and codes[8] == 512
     print(f"same_draw = {int(same_draw)}")
     print(f"port_decisions = {ports.runs}")
-    print(f"adc_mismatch: {ports.bias_line()}")
+    print(f"adc_mismatch: {adc_trim.PortDecisions.START}")
     return 0
 
 

@@ -32,7 +32,12 @@ READ_AFTER = 0.25          # read slice 9 this share of a period after the decis
 
 class PortDecisions:
     """decide(code, vd) -> DOUT[9] of the first conversion of VD with TRIM at
-    CODE, from one batch run of the whole ADC."""
+    CODE, from one batch run of the whole ADC. Each run starts from the
+    converter's operating point, as a part that has been powered for a while:
+    from 0 V the trim's bias node would still be settling at the first
+    decision (design notes, section 3.8)."""
+
+    START = "each decision starts from the converter's operating point (bias settled)"
 
     def __init__(self, header, netlist, vdd, vref):
         self.header, self.netlist = header, netlist
@@ -41,28 +46,6 @@ class PortDecisions:
         self.read_at = whole.edge_time(decision_edge) + READ_AFTER * bench.PERIOD
         self.stop = self.read_at + 2e-9
         self.runs = 0
-        self.settled = None
-
-    def settle(self):
-        """The bias nodes' volts at the end of a longer run of the same deck,
-        so that each decision starts from them (whole.BIAS)."""
-        if self.settled is None:
-            mid = (bench.INPUT_CM, bench.INPUT_CM)
-            control = "\n".join(f"meas tran bias_{k} find v({node}) at={whole.BIAS_SETTLE:.6e}"
-                                 for k, node in enumerate(whole.BIAS))
-            text = whole.deck(self.header, self.netlist, self.vdd, self.vref, 15,
-                              whole.BIAS_SETTLE + 2e-9,
-                              inputs=tuple(f"DC {volts:.9f}" for volts in mid),
-                              control=control, title="bias settling from reset",
-                              traces=whole.BIAS)
-            log = ngspice.run(text, "port_bias")
-            values = ngspice.figures(log, tuple(f"bias_{k}" for k in range(len(whole.BIAS))))
-            self.settled = {node: values[f"bias_{k}"] for k, node in enumerate(whole.BIAS)}
-        return self.settled
-
-    def bias_line(self):
-        return ("each port decision starts its bias nodes from "
-                + ", ".join(f"{node} = {volts:.4f} V" for node, volts in self.settle().items()))
 
     def decide(self, code, vd):
         inputs = (f"DC {bench.INPUT_CM + vd / 2:.9f}", f"DC {bench.INPUT_CM - vd / 2:.9f}")
@@ -71,7 +54,7 @@ class PortDecisions:
         text = whole.deck(self.header, self.netlist, self.vdd, self.vref, code, self.stop,
                           inputs=inputs, control=control, title="one DC input from reset",
                           traces=("clk", "rst_n", "sample_l", "b9_l", "b8_l"),
-                          settled=self.settle())
+                          from_op=True)
         log = ngspice.run(text, "port_decision")
         levels = ngspice.figures(log, ("msb_level", "trial_level"))
         self.runs += 1
@@ -124,7 +107,7 @@ def main():
     print(f"bare_code_port_offset_mv = {abs(bare_residual) * 1e3:.4f}")
     print(f"port_decisions = {ports.runs}")
     print(f"comparator_decisions = {comparator.runs}")
-    print(f"adc_trim: {ports.bias_line()}")
+    print(f"adc_trim: {PortDecisions.START}")
     return 0
 
 

@@ -209,17 +209,28 @@ and the fix that was taken.
    31 alike, and the search stopped with "the offset lies outside the trim
    range". Each port decision is one conversion from reset, 1.44 us long,
    and the unary trim's bias node carries the gates of 95 PMOS of
-   1 x 28 um (about 20 pF) on the 3.5 uA of its reference branch: from
-   0 V it reached 0.80 V at 1 us and settles at 0.684 V after about 4 us,
-   so at the first decision every unit still drove several times its
-   current and the preamplifier's outputs sat at the rails. The binary
+   1 x 28 um (about 20 pF) on the 3.5 uA of its reference branch. Without
+   an operating point it starts near VDD, is still above 0.73 V at the first
+   decision and settles at 0.684 V after about 4 us, so at the first
+   decision every unit drove only a fraction of its current. The binary
    trim's sinks hung on the preamp's own bias, which settles in 0.3 us.
-   The port decisions now start the trim bias and NBIAS from the values
-   that a 6 us run of the same deck settles to (the same devices, so the
-   same mismatch draw); with them the decision reads 1 at code 0 and 0 at
-   code 31 on that sample. The six-level runs are unchanged, because their
-   first conversion is not scored. A part needs about 4 us after power-up
-   before its first valid conversion.
+   Starting the trim bias and NBIAS from their settled values by .ic did
+   not hold them (``signoff sim signoff/alder.toml adc_trim --corner tt``:
+   kept codes 9 and 8 against the bare comparator's 17 and 19, with steps
+   of 0.2 mV at the ports). The node started near 0.96 V (VDD stepping up
+   through the gate capacitance) or, with VDD held by .ic too, near 0 V,
+   so the gate capacitance probably sits on an inner node of the kit's
+   device that .ic does not reach; that was not looked into further. The port decisions now start from the converter's operating point
+   at tt, where it converges, with the .ic nodes held there, as a part that
+   has been powered for a while, and with 1 Tohm on every node (on
+   sample 2 the operating point failed gmin and source stepping without
+   it, and took 3 s with it); the bias node then sits at 0.684 V from
+   the start, and on sample 2 the preamplifier's output moves by 192 mV
+   between trim codes 0 and 31 at the first decision, 31 steps of about
+   0.69 mV. The six-level runs still start from the .ic nodes alone,
+   because no operating point converges at slow, and their first
+   conversion is not scored. A part needs about 4 us after power-up before
+   its first valid conversion.
 
 4 Build and test
 ----------------
