@@ -232,6 +232,30 @@ and the fix that was taken.
    conversion is not scored. A part needs about 4 us after power-up before
    its first valid conversion.
 
+3.9 Trim bias moved by the conversion
+   On mismatch sample 2 at tt (``make adc-mismatch``, schematic) the six
+   levels read exactly with the port-trimmed code 13, but the two inputs
+   60 uV either side of the boundary that the port trim found both read
+   511. The same conversion deck with its input held at the upper of the
+   two (run by hand from the target's deck) read 512 in its first
+   conversion and 511 in every later one, and 511 throughout at the lower,
+   so the deck draws the same mismatch as the trim's decisions, whose
+   decisions are first conversions, and later conversions see a threshold
+   more than 60 uV higher. The trim's bias node explains it: it sits at
+   0.6850 V at the operating point, is pulled to 0.657 V in the first
+   100 ns of the run and is back only to 0.6821 V at the first decision,
+   while in later conversions it is at 0.6849 V at each first decision.
+   Within a conversion it swings between 0.677 and 0.697 V, because the
+   preamplifier's outputs go to the rails in the first trials and the
+   units on the high side leave saturation. About 10 mV on that node is
+   about a fifth of each unit's current, so the trim's correction moves
+   during a conversion by that share: about 0.3 mV at a correction of
+   1.7 mV (this sample), and up to about 2 mV at either end of the trim
+   range. No row measures this yet; it stands in signoff/pending
+   (trim_bias_swing) until the bias node is held (a clamp on the
+   preamplifier's outputs or a cascode on the units) and the trim is
+   measured in steady conversion.
+
 4 Build and test
 ----------------
 

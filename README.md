@@ -152,7 +152,15 @@ Two whole-converter runs outside CI complete the picture.
 - With the extracted comparator (`make adc-extracted`, tt): the six levels
   read exactly (991, 31, 512, 255, 766, 511) with trim code 14, 25.615 uW
   and 0.0894 mV of VREF droop; the run took 15 min 29 s.
-- With mismatch (`make adc-mismatch`, two samples at tt, schematic): @MISMATCH@
+- With mismatch (`make adc-mismatch`, two samples at tt, schematic): the port trim
+  kept code 13 on both samples, leaving 0.240 and 0.029 mV at the 511/512
+  boundary, and with it the six levels read exactly on both (991, 31, 512,
+  255, 766, 511; code error 0 LSB). The check of the same mismatch draw
+  failed on both: the inputs 60 uV either side of the boundary that the
+  trim found both read 511, because later conversions see the threshold
+  more than 60 uV above the first conversions that the trim decides on
+  (design notes, section 3.9, and trim_bias_swing in signoff/pending).
+  Both samples side by side took 12 min 29 s, 24.5 CPU-minutes.
 
 The whole-ADC run (`signoff sim adc --corner C`) takes about 6 CPU-minutes
 a corner on one thread since the DAC's gates and drivers became one
