@@ -54,15 +54,22 @@ pending:
 
 # The configurations run side by side, because the converter's last minutes
 # are two single-thread port-trim runs. Each log is printed whole when all
-# have ended, and make fails if any configuration failed.
+# have ended, with the CPU and wall time of its configuration (GNU time), and
+# make fails if any configuration failed.
+
+TIME := /usr/bin/time
 
 signoff: all
+	@test -x $(TIME) || { echo "missing $(TIME) (GNU time)"; exit 1; }
 	@mkdir -p build/logs; pids=""; status=0; \
 	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  name=$$(basename $$config .toml); \
+	  $(TIME) -f "$$name: %U s user, %S s system, %e s wall" -o build/logs/$$name.time \
+	    $(SIGNOFF) run $$config >build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	for config in $(CONFIGS); do tail -n 1 build/logs/$$(basename $$config .toml).time; done; \
 	exit $$status
 
 check: setup test pending signoff

@@ -5,7 +5,8 @@ alder comparator decision time at 1 mV beyond the trip point
 * The trip point is the preamp-plus-trim balance at mid-scale code 16, found by
 * a DC sweep with the latch in reset. The first evaluation decides the opposite
 * way, so COMP must flip in the timed second evaluation. Both signs of the 1 mV
-* overdrive are timed and the slower one is printed. Figures are schematic.
+* overdrive are timed and the slower one is printed. The post script names the
+* comparator netlist that was simulated (extracted or schematic).
 
 * ------------------------------------------------------------------------------
 * Include

@@ -13,7 +13,8 @@ alder comparator input-referred noise estimate from .noise
 *      Tint is the time from the falling LCK edge until a latch output reaches
 *      0.35 V, where the cross-coupled NMOS pair takes over.
 * The two parts add in rms. Bench resistors are noiseless so that only the
-* comparator's devices count. Figures are schematic.
+* comparator's devices count. The post script names the comparator netlist
+* that was simulated (extracted or schematic).
 
 * ------------------------------------------------------------------------------
 * Include

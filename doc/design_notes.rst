@@ -251,7 +251,10 @@ and the fix that was taken.
    about a fifth of each unit's current, so the trim's correction moves
    during a conversion by that share: about 0.3 mV at a correction of
    1.7 mV (this sample), and up to about 2 mV at either end of the trim
-   range. No row measures this yet; it stands in signoff/pending
+   range. Through the ports the step between the two bracketing codes is
+   0.60 mV on both samples (``signoff run signoff/alder.toml``, adc_trim),
+   against 0.674 mV at the comparator's own pins, which is not explained
+   yet. No row measures this yet; it stands in signoff/pending
    (trim_bias_swing) until the bias node is held (a clamp on the
    preamplifier's outputs or a cascode on the units) and the trim is
    measured in steady conversion.

@@ -276,12 +276,16 @@ with the change that followed.
      - the bench fails otherwise
    * - S1
      - ``signoff sim adc_trim --corner tt`` (nominal) and with ``--samples 2``
-     - through DOUT at +LSB/2 the trim keeps code 15 on nominal devices and leaves 0.17 mV at the 511/512 boundary, and keeps codes 15 and 16 on samples 1 and 2 with 0.076 and 0.006 mV left. The bare comparator's code leaves 0.17 mV nominal, but 1.29 and 0.92 mV on the samples (design notes, section 3.5). Each trim takes 25 to 35 whole-ADC decisions of about 20 s
+     - binary trim: through DOUT at +LSB/2 the trim keeps code 15 on nominal devices and leaves 0.17 mV at the 511/512 boundary, and keeps codes 15 and 16 on samples 1 and 2 with 0.076 and 0.006 mV left. The bare comparator's code leaves 0.17 mV nominal, but 1.29 and 0.92 mV on the samples (design notes, section 3.5). Unary trim, each decision from the converter's operating point (design notes, section 3.8): the trim keeps code 13 on samples 1 and 2 with 0.240 and 0.029 mV left (the bare comparator's codes 17 and 19 would leave 2.19 and 3.66 mV), and the step between the bracketing codes is 0.60 mV at the ports against 0.674 mV at the comparator's own pins (CI, ``signoff run signoff/alder.toml``). Each trim takes 26 to 45 whole-ADC decisions of about 30 s
      - at most 1.5 mV
    * - S2
      - ``signoff sim noise --corner tt``
      - 0.113 mV rms with the unary trim: preamp 0.096 mV, latch 0.562 mV at its own input divided by the preamp's gain of 9.42 (0.060 mV); 0.121 mV with the binary trim
      - at most 0.4 mV rms
+   * - L1
+     - .ci/run from a clean clone, under ``env -i`` with an empty HOME and Debian's own python3 (3.13) first on PATH
+     - passes: @CIROW@
+     - CI green
    * - L2
      - ``signoff sim offset`` (20 samples at each of tt, slow and fast)
      - largest step between adjacent codes with mismatch: 0.686 mV on the schematic and 0.688 mV on the extracted layout (tt, sample 12; 60 values from 0.669 to 0.688). Met at the first attempt with the unary trim, so no further attempt was recorded

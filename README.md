@@ -112,11 +112,11 @@ and C for the corner (tt, slow and fast as the specification defines them).
 
 | Row                 | Limit                     | Result                                                 | Source    | Run                                  |
 |---------------------|---------------------------|--------------------------------------------------------|-----------|--------------------------------------|
-| code_error_typ      | at most 1 LSB, tt         | @ADC_TT@                                | schematic | CI                    |
-| code_error          | at most 2 LSB             | @ADC_ALL@                             | schematic | CI         |
-| power               | at most 100 uW, tt        | @POWER@                      | schematic | CI         |
+| code_error_typ      | at most 1 LSB, tt         | 0 LSB (six codes exact)                                | schematic | CI                    |
+| code_error          | at most 2 LSB             | 0 LSB at tt, slow and fast                             | schematic | CI         |
+| power               | at most 100 uW, tt        | 25.27 uW (17.49 slow, 37.76 fast)                      | schematic | CI         |
 | offset_trimmed      | at most 1.5 mV            | 0.506 mV (fast, sample 5 of 20), 0.295 tt, 0.467 slow  | extracted | `signoff sim offset`                 |
-| port_trimmed_offset | at most 1.5 mV (own row)  | @PORT@ | schematic | `signoff sim adc_trim --corner tt` |
+| port_trimmed_offset | at most 1.5 mV (own row)  | 0.240 and 0.029 mV on samples 1 and 2 (code 13 on both) | schematic | CI                                   |
 | trim_span           | at least 10 mV            | 10.221 mV (slow), 10.255 tt, 10.274 fast               | extracted | `signoff sim offset`                 |
 | trim_step           | at most 0.7 mV            | 0.6737 mV (fast), 0.6734 tt, 0.6720 slow               | extracted | `signoff sim offset`                 |
 | trim_step_mismatch  | at most 0.7 mV (own row)  | 0.6879 mV (tt, sample 12; 60 samples from 0.6689)      | extracted | `signoff sim offset`                 |
@@ -127,13 +127,13 @@ and C for the corner (tt, slow and fast as the specification defines them).
 | sndr                | at least 57 dB            | not built (the model)                                  | none      | listed in signoff/pending            |
 | model_agreement     | at most 1 LSB             | not built (the model)                                  | none      | listed in signoff/pending            |
 | dnl                 | at most 0.5 LSB (stretch) | not built (the model)                                  | none      | listed in signoff/pending            |
-| logic_bench         | 0 failures                | @LOGIC@                  | RTL       | CI                  |
-| logic_reset         | 0 unknowns                | @RESET@                                                      | RTL       | CI                  |
-| route_violations    | 0                         | @ROUTE@                                                      | routed    | CI                   |
-| setup_slack_slow    | at least 0 ns             | @SSS@                                              | routed    | CI                   |
-| hold_slack_slow     | at least 0 ns             | @HSS@                                               | routed    | CI                   |
-| setup_slack_fast    | at least 0 ns             | @SSF@                                              | routed    | CI                   |
-| hold_slack_fast     | at least 0 ns             | @HSF@                                               | routed    | CI                   |
+| logic_bench         | 0 failures                | 0 (register, all 1024 codes; decoder, all 32 codes)                  | RTL       | CI                  |
+| logic_reset         | 0 unknowns                | 0                                                      | RTL       | CI                  |
+| route_violations    | 0                         | 0                                                      | routed    | CI                   |
+| setup_slack_slow    | at least 0 ns             | 131.16 ns                                              | routed    | CI                   |
+| hold_slack_slow     | at least 0 ns             | 0.3785 ns                                               | routed    | CI                   |
+| setup_slack_fast    | at least 0 ns             | 131.54 ns                                              | routed    | CI                   |
+| hold_slack_fast     | at least 0 ns             | 0.0988 ns                                               | routed    | CI                   |
 
 The drawn comparator itself is signed off in signoff/alder_comparator.toml
 (`signoff run signoff/alder_comparator.toml`): no DRC violation in the kit's
