@@ -162,7 +162,7 @@ Two whole-converter runs outside CI complete the picture.
   (design notes, section 3.9, and trim_bias_swing in signoff/pending).
   Both samples side by side took 12 min 29 s, 24.5 CPU-minutes.
 
-The whole-ADC run (`signoff sim adc --corner C`) takes about 6 CPU-minutes
+The whole-ADC run (`signoff sim adc --corner C`) takes 4.4 to 6.0 CPU-minutes
 a corner on one thread since the DAC's gates and drivers became one
 instance a bit (design notes, section 3.4).
 
@@ -211,7 +211,22 @@ Two commands do all the set-up on a fresh machine.
 | `make check`      | builds everything, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, side by side |
 
 CI runs .ci/run, which installs what it needs and calls `make check`.
-@CI@
+From a clean clone, under `env -i` with an empty HOME and Debian's own
+python3 first on PATH, it took 21 min 34 s on 8 cores and 94.6 CPU-minutes
+(the user time of .ci/run; CI's budget is 200), and ended with SIGNOFF OPEN
+for alder (sndr and model_agreement, both waiting for the model) and SIGNOFF
+PASS for alder_comparator and alder_crossings. The configurations ran side
+by side:
+
+| Configuration    | CPU (user)  | Wall         |
+|------------------|-------------|--------------|
+| alder            | 86.6 min    | 21 min 07 s  |
+| alder_comparator | 1.8 min     | 1 min 45 s   |
+| alder_crossings  | 5.7 min     | 2 min 08 s   |
+
+The run before the DAC's gates and drivers became one instance a bit, and
+before the port trim started from an operating point, took 24 min 14 s and
+107.4 CPU-minutes.
 
 Runs outside CI are make targets: `make layout` (the comparator's GDS and
 merged extraction), `make layout-png` (the picture above),
