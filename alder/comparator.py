@@ -245,14 +245,18 @@ def decode_all(root, vdd=1.2):
 # Comparator bench deck
 # ------------------------------------------------------------------------------
 
-def comparator_levels(netlist, root):
-    """The hand-written comparator level to include beside a cell netlist
-    that holds only the three leaves; none where the netlist defines
-    alder_comparator itself (extracted, or the level that signoff copied)."""
+def needs_level(netlist):
+    """True where the cell netlist holds only the three leaves, so the
+    hand-written comparator level must be included beside it; False where it
+    defines alder_comparator itself (extracted, or the level that signoff
+    copied). A netlist with neither fails (comparator_netlist)."""
     comparator_netlist(netlist)
-    if defines(netlist, DRAWN):
-        return []
-    return [f".include {Path(root, COMPARATOR_LEVEL)}"]
+    return not defines(netlist, DRAWN)
+
+
+def comparator_levels(netlist, root):
+    """The .include of the hand-written comparator level, where needed."""
+    return [f".include {Path(root, COMPARATOR_LEVEL)}"] if needs_level(netlist) else []
 
 
 TEMP_LINE = re.compile(r"^\s*\.temp\b", re.I)

@@ -20,14 +20,13 @@ LEVELS = ("spice/alder_dac_side.spice", "spice/alder_comparator.spice",
           "spice/alder_adc.spice")
 
 
-
 def levels(netlist):
     """The hand-written levels to include: all of LEVELS, less the
     comparator's own where the cell netlist defines alder_comparator (the
     extracted layout)."""
-    if netlist_kind.defines(netlist, netlist_kind.DRAWN):
-        return [level for level in LEVELS if level != comparator.COMPARATOR_LEVEL]
-    return list(LEVELS)
+    if comparator.needs_level(netlist):
+        return list(LEVELS)
+    return [level for level in LEVELS if level != comparator.COMPARATOR_LEVEL]
 
 
 RESET_LOW = (5e-9, 60e-9)
