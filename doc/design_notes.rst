@@ -164,7 +164,7 @@ and the fix that was taken.
    whose ``units`` parameter sets m on every device (16, 8, 4 and 2 on bits
    9 to 6), the typical corner gave the same six codes, 25.272 uW and
    0.0894 mV of droop in 5.98 CPU-minutes instead of 10.09 (``signoff sim
-   signoff/alder.toml adc --corner tt``, both versions run side by side on
+   signoff/alder.toml adc --corner tt``, schematic, both versions run side by side on
    a loaded machine, 8 min 15 s and 12 min 25 s of wall time). xschem
    writes no parameter on the .subckt line of a leaf netlisted on its own,
    so the default is a ``.param units=1`` in the leaf's body; ngspice lets
@@ -209,8 +209,9 @@ and the fix that was taken.
    31 alike, and the search stopped with "the offset lies outside the trim
    range". Each port decision is one conversion from reset, 1.44 us long,
    and the unary trim's bias node carries the gates of 95 PMOS of
-   1 x 28 um (about 20 pF) on the 3.5 uA of its reference branch. Without
-   an operating point it starts near VDD, is still above 0.73 V at the first
+   1 x 28 um (about 20 pF) on the 3.5 uA of its reference branch. In that
+   sample's port-decision deck, run by hand for 6 us without an operating
+   point (schematic), the node starts near VDD, is still above 0.73 V at the first
    decision and settles at 0.684 V after about 4 us, so at the first
    decision every unit drove only a fraction of its current. The binary
    trim's sinks hung on the preamp's own bias, which settles in 0.3 us.
@@ -241,7 +242,9 @@ and the fix that was taken.
    conversion and 511 in every later one, and 511 throughout at the lower,
    so the deck draws the same mismatch as the trim's decisions, whose
    decisions are first conversions, and later conversions see a threshold
-   more than 60 uV higher. The trim's bias node explains it: it sits at
+   more than 60 uV higher. The trim's bias node explains it (a 16 us run
+   by hand of the same deck, schematic, with the input held and the node
+   saved): it sits at
    0.6850 V at the operating point, is pulled to 0.657 V in the first
    100 ns of the run and is back only to 0.6821 V at the first decision,
    while in later conversions it is at 0.6849 V at each first decision.
@@ -267,6 +270,22 @@ and the fix that was taken.
    with "externally-managed-environment" (PEP 668), so CI failed before it
    built anything. pytest and every Python bench now run from a virtual
    environment under build/venv, which ``make setup`` makes.
+
+4.2 Comparator deck test left on the binary trim
+   The unary trim changed the comparator deck from five trim pins to 62
+   trim lines, but tests/test_trim.py still looked for the five pins and
+   passed a netlist with no comparator in it, so pytest failed on a clean
+   checkout. The test now gives the deck the three leaves and checks the 62
+   lines and the level's include.
+
+4.3 A small residual read as a missing unit
+   In one port-trim run (the second of section 3.8), sample 2 left
+   0.0176 mV at the boundary,
+   and signoff refused the port_trimmed_offset figure as one that "seems
+   not to be printed in mV" (``signoff sim signoff/alder.toml adc_trim
+   --corner tt``). The figure is in mV and is that small because the
+   bisection resolves 20 uV, so the adc_trim bench lists it in
+   ``as_printed``.
 
 5 Comparator layout
 -------------------

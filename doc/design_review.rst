@@ -276,7 +276,7 @@ with the change that followed.
      - the bench fails otherwise
    * - S1
      - ``signoff sim adc_trim --corner tt`` (nominal) and with ``--samples 2``
-     - binary trim: through DOUT at +LSB/2 the trim keeps code 15 on nominal devices and leaves 0.17 mV at the 511/512 boundary, and keeps codes 15 and 16 on samples 1 and 2 with 0.076 and 0.006 mV left. The bare comparator's code leaves 0.17 mV nominal, but 1.29 and 0.92 mV on the samples (design notes, section 3.5). Unary trim, each decision from the converter's operating point (design notes, section 3.8): the trim keeps code 13 on samples 1 and 2 with 0.240 and 0.029 mV left (the bare comparator's codes 17 and 19 would leave 2.19 and 3.66 mV), and the step between the bracketing codes is 0.60 mV at the ports against 0.674 mV at the comparator's own pins (CI, ``signoff run signoff/alder.toml``). Each trim takes 26 to 45 whole-ADC decisions of about 30 s
+     - binary trim: through DOUT at +LSB/2 the trim keeps code 15 on nominal devices and leaves 0.17 mV at the 511/512 boundary, and keeps codes 15 and 16 on samples 1 and 2 with 0.076 and 0.006 mV left. The bare comparator's code leaves 0.17 mV nominal, but 1.29 and 0.92 mV on the samples (design notes, section 3.5). Unary trim, schematic, each decision from the converter's operating point (design notes, section 3.8): the trim keeps code 13 on samples 1 and 2 with 0.240 and 0.029 mV left (the bare comparator's codes 17 and 19 would leave 2.19 and 3.66 mV), and the step between the bracketing codes is 0.60 mV at the ports against 0.674 mV at the comparator's own pins (CI, ``signoff run signoff/alder.toml``). Each trim takes 26 to 45 whole-ADC decisions of about 30 s
      - at most 1.5 mV
    * - S2
      - ``signoff sim noise --corner tt``

@@ -71,8 +71,8 @@ ring of dummies, the 31 trim units between the 64 replica cells of one
 array in bit-reversed order with dummy rows and ends, and the StrongARM
 mirrored about its middle. The rppd bias resistor is seven straight bars.
 The picture below is rendered from the GDS by tools/layout_png.py
-(`make layout-png`); the cell is 187 x 505 um, most of it the trim's
-1 x 28 um units.
+(`make layout-png`); the drawn cell is 187 x 505 um (`make layout`), most
+of it the trim's 1 x 28 um units.
 
 ![alder_comparator layout](doc/alder_comparator_layout.png)
 
@@ -138,14 +138,15 @@ and C for the corner (tt, slow and fast as the specification defines them).
 The drawn comparator itself is signed off in signoff/alder_comparator.toml
 (`signoff run signoff/alder_comparator.toml`): no DRC violation in the kit's
 deck, LVS matches (127 devices, 68 ports), 94,658 um2, and decision_time
-4.94 ns at slow on its extraction. On nominal devices the layout adds
-0.65 mV of systematic offset at tt, which the trim takes out (kept code 14
-instead of 15).
+4.94 ns at slow on its extraction. On nominal devices the extracted layout
+adds 0.65 mV of systematic offset at tt, which the trim takes out (kept code
+14 instead of 15; `signoff sim offset --corner tt`, with and without
+`--schematic`).
 
 The trim_span and trim_step rows are judged on nominal devices, as the
 specification gives them without samples; trim_step_mismatch holds the step
 on the 60 mismatch samples of the offset runs, where the span lies between
-10.075 and 10.431 mV.
+10.075 and 10.431 mV (extracted, `signoff sim offset`).
 
 Two whole-converter runs outside CI complete the picture.
 
@@ -172,7 +173,8 @@ The trim is 31 equal PMOS current units of 1 x 28 um, biased from a replica
 that 59 of the tail's cells feed. The decoder turns TRIM[4:0] into a
 thermometer, so code k steers units 1 to k to OUTP and the rest to OUTN,
 and adjacent codes differ by one unit: a step of about 0.674 mV at the
-comparator's input, 31 steps spanning about 10.25 mV either way.
+comparator's input, 31 steps spanning about 10.25 mV either way (extracted,
+`signoff sim offset`, tt).
 
 COMP is not a port, so a tester trims through DOUT. The first trial's
 threshold lies at Vd = +LSB/2, because both dummy units go to VSS. The
@@ -186,7 +188,8 @@ DOUT would leave about half an LSB of offset.
 
 The adc_trim bench runs this procedure on the whole ADC, each decision a
 transient of the transistor-level converter from reset. The trim's bias node
-carries about 20 pF of gate and needs about 4 us after power-up to settle,
+carries about 20 pF of gate and needs about 4 us after power-up to settle
+(schematic, the port-decision deck of mismatch sample 2 run by hand),
 so a part's first conversions after power-up are not valid, and each
 decision of the bench starts that node from the value that a longer run of
 the same deck settles to (design notes, section 3.8). On mismatch samples
