@@ -284,7 +284,7 @@ with the change that followed.
      - at most 0.4 mV rms
    * - L1
      - .ci/run from a clean clone, under ``env -i`` with an empty HOME and Debian's own python3 (3.13) first on PATH
-     - passes: exit 0 in 21 min 34 s and 94.6 CPU-minutes on 8 cores; SIGNOFF OPEN for alder (sndr and model_agreement, waiting for the model), SIGNOFF PASS for alder_comparator and alder_crossings
+     - passes: exit 0 in 21 min 00 s and 91.6 CPU-minutes on 8 cores; SIGNOFF OPEN for alder (sndr and model_agreement, waiting for the model), SIGNOFF PASS for alder_comparator and alder_crossings
      - CI green
    * - L2
      - ``signoff sim offset`` (20 samples at each of tt, slow and fast)

@@ -215,7 +215,7 @@ Two commands do all the set-up on a fresh machine.
 
 CI runs .ci/run, which installs what it needs and calls `make check`.
 From a clean clone, under `env -i` with an empty HOME and Debian's own
-python3 first on PATH, it took 21 min 34 s on 8 cores and 94.6 CPU-minutes
+python3 first on PATH, it took 21 min 00 s on 8 cores and 91.6 CPU-minutes
 (the user time of .ci/run; CI's budget is 200), and ended with SIGNOFF OPEN
 for alder (sndr and model_agreement, both waiting for the model) and SIGNOFF
 PASS for alder_comparator and alder_crossings. The configurations ran side
@@ -223,9 +223,9 @@ by side:
 
 | Configuration    | CPU (user)  | Wall         |
 |------------------|-------------|--------------|
-| alder            | 86.6 min    | 21 min 07 s  |
-| alder_comparator | 1.8 min     | 1 min 45 s   |
-| alder_crossings  | 5.7 min     | 2 min 08 s   |
+| alder            | 83.2 min    | 20 min 34 s  |
+| alder_comparator | 2.0 min     | 1 min 44 s   |
+| alder_crossings  | 5.9 min     | 2 min 06 s   |
 
 The run before the DAC's gates and drivers became one instance a bit, and
 before the port trim started from an operating point, took 24 min 14 s and
