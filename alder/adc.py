@@ -120,6 +120,22 @@ def read_codes(time, eoc, dout_bits, vdd, delay):
     return instants, codes
 
 
+def decision_differentials(time, clk, topp, topn, vdd, starts, period, lead):
+    """TOPN - TOPP, LEAD seconds before each of the BITS falling CLK edges
+    that follow each conversion's sampling edge in STARTS (conversions x
+    BITS). A conversion with another count of falling edges raises."""
+    falls = crossings(time, clk, vdd / 2, rising=False)
+    time, (topp, topn) = _checked(time, topp, topn)
+    rows = []
+    for start in starts:
+        edges = falls[(falls > start) & (falls < start + BITS * period)]
+        if edges.size != BITS:
+            raise MeasurementError(f"the conversion sampled at {start * 1e9:.1f} ns has "
+                                   f"{edges.size} falling CLK edges, not {BITS}")
+        rows.append(values_at(time, topn - topp, edges - lead))
+    return np.array(rows)
+
+
 def average_power(time, charge, vsupply, start, stop):
     """Mean power drawn from a supply of VSUPPLY between START and STOP, from
     the cumulative charge that the supply delivered."""

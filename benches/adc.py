@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from alder import adc, bench, comparator, ngspice, trim  # noqa: E402
+from alder import adc, bench, blocks, comparator, model, ngspice, trim  # noqa: E402
 from alder import netlist as netlist_kind                      # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +30,15 @@ def levels(netlist):
 
 
 RESET_LOW = (5e-9, 60e-9)
+DECISION_LEAD = 1e-9      # top plates are read this long before each falling CLK edge
+
+# The model takes the comparator's input as its small-signal capacitance at
+# balance, which holds while the preamplifier is linear. Beyond about 16 LSB
+# the pair steers fully, the transistors' plates swing up to 0.7 % further
+# than the model's, and no decision can change, so the top-plate figure
+# compares the decisions inside that window (the 30 mV of the balance sweep).
+LINEAR_WINDOW = 16        # LSB of differential at the plates
+LINEAR_EDGES = 20         # fewest decisions the window must hold
 FIRST_EDGE = 0.5 * bench.PERIOD
 SETTLED_RAIL = 0.1
 
@@ -77,7 +86,7 @@ def pwl(points):
 # Deck
 # ------------------------------------------------------------------------------
 
-TRACES = (["clk", "rst_n", "sample_l", "comp_l", "eoc_o", "vref"]
+TRACES = (["clk", "rst_n", "sample_l", "comp_l", "eoc_o", "vref", "xadc.topp", "xadc.topn"]
           + [f"dout{bit}_o" for bit in range(9, -1, -1)])
 
 
@@ -240,9 +249,15 @@ def evaluate(table, vdd, vref, levels):
     falls_clk = falls_clk[(falls_clk > window[0]) & (falls_clk < window[1])]
     droop = vref - adc.values_at(time, table["v(vref)"], falls_clk)
 
+    # Top-plate differential at each decision of the scored conversions
+    decisions = adc.decision_differentials(
+        time, table["v(clk)"], table["v(xadc.topp)"], table["v(xadc.topn)"], vdd,
+        expected[1:], bench.PERIOD, DECISION_LEAD)
+
     return {
         "codes": codes, "ideal": ideal, "rises": rises, "margin": margin,
         "power_uw": power * 1e6, "vref_droop_mv": droop.max() * 1e3,
+        "decisions": decisions,
     }
 
 
@@ -253,6 +268,7 @@ def evaluate(table, vdd, vref, levels):
 def main():
     vdd = float(ngspice.signoff_env("SIGNOFF_VDD"))
     vref = float(ngspice.signoff_env("SIGNOFF_VREF"))
+    temp = float(ngspice.signoff_env("SIGNOFF_TEMP"))
     header, netlist = ngspice.header_and_netlist()
     if not LIBRARY.is_file():
         raise ngspice.SimulationError(f"missing {LIBRARY}; run make first")
@@ -287,12 +303,41 @@ def main():
     print(f"code_error_lsb = {max(errors)}")
     print(f"power_uw = {result['power_uw']:.3f}")
     print(f"vref_droop_mv = {result['vref_droop_mv']:.4f}")
+
+    # The model at this corner, with parameters from its own block runs and
+    # the trim code used above, on the same sequence of inputs
+    parameters = blocks.measure(header, netlist, ROOT, vdd, temp, vref, trim_code=code,
+                                workdir=ngspice.run_dir())
+    converter = model.Model(parameters, seed=model.noise_seed())
+    model_codes, model_decisions = converter.convert(*model.levels(six_levels(vref)))
+    print("adc: model figures from the Python conversion model with parameters from "
+          f"block simulations of this run ({parameters.netlist_kind} comparator)")
+    for line in blocks.describe(parameters):
+        print(f"parameter {line}")
+    for want, got in zip(result["ideal"][1:], model_codes[1:]):
+        print(f"model_code_{want} = {got}")
+    np.savetxt(ngspice.run_dir() / "decisions.txt",
+               np.column_stack([result["decisions"].ravel(), model_decisions[1:].ravel()]) * 1e3,
+               fmt="%.5f", header="transistors_mv model_mv")
+    agreement = model.largest_difference(model_codes[1:], result["codes"][1:])
+    linear = np.abs(result["decisions"]) < LINEAR_WINDOW * adc.lsb(vref)
+    if np.count_nonzero(linear) < LINEAR_EDGES:
+        raise ngspice.SimulationError(f"only {np.count_nonzero(linear)} decisions lie within "
+                                      f"{LINEAR_WINDOW} LSB, fewer than {LINEAR_EDGES}")
+    top_plates = model.largest_difference(model_decisions[1:][linear], result["decisions"][linear])
+    every_edge = model.largest_difference(model_decisions[1:], result["decisions"])
+    print(f"adc: {np.count_nonzero(linear)} of {linear.size} decisions within "
+          f"{LINEAR_WINDOW} LSB of the threshold")
+    print(f"model_agreement_lsb = {agreement:.0f}")
+    print(f"model_top_plate_mv = {top_plates * 1e3:.4f}")
+    print(f"model_top_plate_all_mv = {every_edge * 1e3:.4f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, adc.MeasurementError, trim.TrimError) as error:
+    except (ngspice.SimulationError, adc.MeasurementError, trim.TrimError,
+            model.ModelError) as error:
         print(f"adc: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# flow.py : OpenROAD flow of the register and its routed timing
+# flow.py : routed register's timing, gate-level run and power
 # ==============================================================================
 
 import json
@@ -17,9 +17,22 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 REPORT_KEYS = ("endpoints", "setup_slack_ns", "hold_slack_ns", "unrouted_nets",
                "antenna_nets")
 REPORT_LINE = re.compile(r"^alder_flow (\w+) (\w+) (\S+)$", re.M)
+
+CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+GATE_BENCH = "tb/alder_digital_gate_tb.sv"
+GATE_TOP = "alder_digital_gate_tb"
+VCD_SCOPE = "alder_digital_gate_tb/dut"
+CODES = 1024
+GATE_SUMMARY = re.compile(
+    r"^alder_digital gate bench: (\d+) conversions, (\d+) checks, (\d+) failed$", re.M)
+
+POWER_KEYS = ("annotated_pins", "unannotated_pins", "internal_w", "switching_w",
+              "leakage_w", "total_w")
+POWER_LINE = re.compile(r"^alder_power (\w+) (\w+) (\S+)$", re.M)
 
 
 class FlowError(RuntimeError):
@@ -70,6 +83,51 @@ def violations(drc_errors, reports):
         + max(int(report["antenna_nets"]) for report in reports)
 
 
+def gate_level_failures(log):
+    """Failed checks of the gate-level run, from its summary line."""
+    matches = GATE_SUMMARY.findall(log)
+    if len(matches) != 1:
+        raise FlowError(f"gate-level run: expected one summary line, found {len(matches)}")
+    conversions, checks, failed = (int(field) for field in matches[0])
+    if conversions < CODES:
+        raise FlowError(f"gate-level run made {conversions} of {CODES} conversions")
+    if checks < conversions:
+        raise FlowError(f"gate-level run made only {checks} checks")
+    reported = log.count("FAIL ")
+    if failed == 0 and reported:
+        raise FlowError(f"gate-level run reports 0 failed but prints {reported} failures")
+    if failed and not reported:
+        raise FlowError(f"gate-level run reports {failed} failed but prints none")
+    return failed
+
+
+def power_report(log):
+    """Power and VCD annotation that power.tcl printed at the typical corner."""
+    found = {}
+    for corner, key, value in POWER_LINE.findall(log):
+        if corner != "typ":
+            raise FlowError(f"power report holds a line of corner {corner}")
+        if key not in POWER_KEYS or key in found:
+            raise FlowError(f"power report: unexpected or repeated {key}")
+        try:
+            found[key] = float(value)
+        except ValueError as error:
+            raise FlowError(f"power report: {key} is '{value}'") from error
+    missing = [key for key in POWER_KEYS if key not in found]
+    if missing:
+        raise FlowError(f"power report lacks {', '.join(missing)}")
+    if found["annotated_pins"] < 1 or found["unannotated_pins"] != 0:
+        raise FlowError(f"VCD annotated {found['annotated_pins']:.0f} pins and left "
+                        f"{found['unannotated_pins']:.0f} without activity")
+    parts = [found[key] for key in ("internal_w", "switching_w", "leakage_w")]
+    total = found["total_w"]
+    if not all(math.isfinite(value) and value >= 0 for value in parts + [total]):
+        raise FlowError("power report holds a negative or non-finite power")
+    if total <= 0 or abs(sum(parts) - total) > 1e-3 * total:
+        raise FlowError(f"power report total {total} is not the sum of its parts")
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Flow and timing runs
 # ------------------------------------------------------------------------------
@@ -83,11 +141,23 @@ def run(command, log_path, cwd, environment=None):
     return log_path.read_text()
 
 
+# Icarus prints a 'sorry' for every conditional edge path in the kit's specify
+# blocks and then ignores them. Their delays are all zero, so nothing is lost.
+def gate_level_run(work, netlist, models, vcd):
+    image = work / "alder_digital_gate_tb.vvp"
+    sources = [str(models / name) for name in CELL_MODELS] + [str(netlist),
+                                                               str(ROOT / GATE_BENCH)]
+    run(["iverilog", "-g2012", "-s", GATE_TOP, "-o", str(image)] + sources,
+        work / "gate_build.log", work)
+    return run(["vvp", "-n", str(image), f"+vcd={vcd}"], work / "gate_bench.log", work)
+
+
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
     flow_home = os.environ.get("FLOW_HOME")
-    if not directory or not flow_home:
-        print("SIGNOFF_DIR and FLOW_HOME must be set", file=sys.stderr)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not directory or not flow_home or not pdk_root:
+        print("SIGNOFF_DIR, FLOW_HOME and PDK_ROOT must be set", file=sys.stderr)
         return 1
     work = Path(directory)
     work.mkdir(parents=True, exist_ok=True)
@@ -95,6 +165,8 @@ def main():
     results = orfs / "results" / "ihp-sg13g2" / "alder_digital" / "base"
     logs = orfs / "logs" / "ihp-sg13g2" / "alder_digital" / "base"
     platform = Path(flow_home) / "platforms" / "ihp-sg13g2" / "lib"
+    models = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    vcd = work / "alder_digital_gate.vcd"
 
     try:
         run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
@@ -112,6 +184,17 @@ def main():
                        str(ROOT / "flow" / "report.tcl")],
                       work / f"report_{corner}.log", work, environment)
             reports.append(corner_report(log, corner))
+
+        gate = gate_level_failures(gate_level_run(work, results / "6_final.v", models, vcd))
+
+        environment = dict(os.environ, ALDER_ODB=str(results / "6_final.odb"),
+                           ALDER_SPEF=str(results / "6_final.spef"),
+                           ALDER_SDC=str(ROOT / "flow" / "alder_digital.sdc"),
+                           ALDER_LIB=str(platform / TYPICAL_LIBERTY),
+                           ALDER_VCD=str(vcd), ALDER_VCD_SCOPE=VCD_SCOPE)
+        power = power_report(run(["openroad", "-no_init", "-no_splash", "-threads", "1",
+                                  "-exit", str(ROOT / "flow" / "power.tcl")],
+                                 work / "power_typ.log", work, environment))
     except (FlowError, OSError, subprocess.TimeoutExpired) as error:
         print(f"flow bench error: {error}", file=sys.stderr)
         return 1
@@ -123,6 +206,12 @@ def main():
     print(f"hold_slack_slow_ns = {slow['hold_slack_ns']:.4f}")
     print(f"setup_slack_fast_ns = {fast['setup_slack_ns']:.4f}")
     print(f"hold_slack_fast_ns = {fast['hold_slack_ns']:.4f}")
+    print("gate-level run: Icarus, routed netlist with the kit's zero-delay cell models, "
+          "1024 codes (layout)")
+    print(f"gate_level_failures = {gate}")
+    print("logic power: OpenROAD report_power at the typical Liberty, routed netlist and "
+          "SPEF, activity of the gate-level run at 2.6 MHz (layout)")
+    print(f"logic_power_uw = {power['total_w'] * 1e6:.3f}")
     return 0
 
 

@@ -3,7 +3,8 @@ ALDER DAC, full-scale input step across one tracking phase
 * sample_step.sp : held error after a full-scale input step
 * ==============================================================================
 * Both sides convert Vd = +0.9375 V (code 991 on the drivers), then track a
-* step to Vd = -0.9375 V for the three cycles of tracking. The held error is
+* step to Vd = vd_final (-0.9375 V, the full 1.875 V step, unless a bench
+* sets it) for the three cycles of tracking. The held error is
 * the charge-weighted bottom-plate voltage less the top plate, against the
 * input source less the VCM pin, 0.2 ns before TS falls through VDD / 2. The
 * switches are still on there and the edge of TS has not yet kicked the top
@@ -22,6 +23,7 @@ ALDER DAC, full-scale input step across one tracking phase
 .option rshunt=1e12
 
 .param vcm_level = 0.475
+.param vd_final  = -0.9375
 .param fall_at   = 200n
 .param rise_at   = '200n + 2 * 384.6n'
 .param track_end = '200n + 5 * 384.6n'
@@ -36,9 +38,9 @@ CREF  vref   0      100n
 VVCM  vcms   0      {vcm_level}
 RVCM  vcms   vcm    1k
 CVCM  vcm    0      10n
-VINP  vinps  0      pwl(0 0.96875 {rise_at} 0.96875 {rise_at + 1n} 0.03125)
+VINP  vinps  0      pwl(0 0.96875 {rise_at} 0.96875 {rise_at + 1n} {0.5 + vd_final / 2})
 RINP  vinps  vinp   1k
-VINN  vinns  0      pwl(0 0.03125 {rise_at} 0.03125 {rise_at + 1n} 0.96875)
+VINN  vinns  0      pwl(0 0.03125 {rise_at} 0.03125 {rise_at + 1n} {0.5 - vd_final / 2})
 RINN  vinns  vinn   1k
 
 * ------------------------------------------------------------------------------

@@ -41,6 +41,22 @@ and the fix that was taken.
    With the kit's cell models Verilator kept SAMPLE high on the routed
    netlist, while Icarus converted it correctly. Gate-level runs use Icarus.
 
+1.8 DOUT glitch at edge 11
+   With DOUT multiplexed between the code and its held copy (1.1), the routed
+   netlist in Icarus with the kit's zero-delay cell models changed DOUT two to
+   four times at edge 11 after 1017 of 1026 conversions, because the end flag
+   falls there while the slices take the preset. The Verilator bench read DOUT
+   once after each edge and never saw it. The held register now loads the
+   finished code at edge 10 and alone drives DOUT, and the gate-level run
+   reads 0 failures.
+
+1.9 VCD activity on the ports only
+   With the routed block's own nets dumped (``$dumpvars`` at depth 1),
+   OpenROAD's ``read_vcd`` annotated 92 of 864 pins, the block's ports,
+   because it matches VCD names to cell pins and not to nets. The gate-level
+   run now dumps the ports of every cell (depth 2), every pin is annotated,
+   and the flow bench fails when a pin is left without an activity.
+
 2 Comparator
 ------------
 
@@ -311,3 +327,27 @@ and the fix that was taken.
    transistors". A netlist is now extracted only where alder_comparator
    holds transistors itself, and the hand-written level is included only
    where the netlist does not define the cell at all (tests/test_netlist.py).
+
+6 Model
+-------
+
+6.1 No seed on a nominal run
+   The first whole-ADC run with the model stopped after its five-minute
+   transient with "SIGNOFF_SEED is not set" (``signoff sim
+   signoff/alder.toml adc --corner tt``). signoff sets the seed only for a
+   mismatch sample. The model's noise draws now take seed 0 on a nominal
+   run (alder.model.noise_seed), and a seed that is set but not a whole
+   number still fails.
+
+6.2 Comparator input beyond its linear range
+   The model's top-plate differential read up to 5.9 mV (0.7 %) below the
+   transistors' at the MSB decision of code 991 (0.9 V across the plates),
+   while every decision within 16 LSB of threshold agreed to 0.074 mV
+   (``signoff sim signoff/alder.toml adc --corner tt``, schematic). The
+   model takes the comparator's input as its small-signal capacitance at
+   balance (about 300 fF a side with differential drive, some 60 % of each
+   plate's 500 fF of parasitic), and the pair's capacitance falls as it
+   steers fully. Far from threshold the differential's size cannot move
+   a decision, so the top-plate row compares the decisions within 16 LSB,
+   the 30 mV of the balance sweep, and prints the figure over all 60
+   decisions beside it.

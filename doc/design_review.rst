@@ -8,10 +8,13 @@ The plan was reviewed before design work began, from the requirements and
 the plan alone, by working concrete cases through it. Each finding below
 names a case that fails, how much it matters, the fix taken into the plan and
 the bench or run that covers it. A second reading of the plan added cases S1
-and S2. A review of the first landing added L1, L2 and L5, and the unary trim
+and S2. A review of the first landing added L1 to L5, and the unary trim
 that answers L2 was given to one more reviewer before it was built, who found
-T1 to T6. The status column gives the result of the covering bench, with the
-runs in section 2.
+T1 to T6. The plan for the drawn comparator, the model and the register's
+remaining logic was reviewed before they were built, which added N1 to N5.
+N1 and N4 are listed here. N2, N3 and N5 were answered with the drawn
+comparator (rows R6, layout and L2). The status column gives the result of
+the covering bench, with the runs in section 2.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -31,7 +34,8 @@ runs in section 2.
      - Loop budgeted as a whole (gate 15 ns at its weakest input, top
        switch 90 ns, loop 120 ns); the model carries tau(VIN).
      - benches tgate_tau and sample_step, the adc bench's level order,
-       the model (not built)
+       the model (tracking term from the gate's measured tau(VIN)), row
+       model_tracking
      - see 2
    * - R2
      - An NMOS-input latch sits below threshold at slow behind diode loads,
@@ -71,8 +75,9 @@ runs in section 2.
      - medium
      - Trim slip as the circuit fault; sine at bin 205 (10.009766 kHz).
      - fault trim_unit_double (trim_step row, on the schematic and the
-       layout alike); the model's unit test (not built)
-     - fault see 2; model open
+       layout alike); tests/test_model.py (bin 205, off-bin and shared-factor
+       records fail)
+     - see 2
    * - R7
      - SHIFT, COMP and MEM cannot load 1000000000, so every conversion would
        start from the last one's result.
@@ -112,7 +117,7 @@ runs in section 2.
      - medium
      - A second .noise analysis of the latch's input stage at its amplifying
        currents, divided by the preamp gain, is added in rms.
-     - the noise bench
+     - the noise bench; the model takes both parts from its own .noise runs
      - see 2
    * - L1
      - With Debian's own python3 first on PATH, pip stops with
@@ -133,6 +138,26 @@ runs in section 2.
      - row trim_step_mismatch (bench offset); decoder bench in the logic
        bench
      - met, see 2
+   * - L3
+     - DOUT was a multiplexer between the code and its held copy, so it could
+       show the preset code for a gate delay at edge 11, and the held copy
+       loaded there only so that a slip in the end flag's path would show.
+     - medium
+     - The held register loads the slices' selected data at edge 10 and alone
+       drives DOUT. The planted logic fault is SHIFT taken from the slice
+       below (shift_from_below).
+     - logic bench (DOUT changes only at the last decision's edge and never
+       between rising edges); row gate_level (bench flow);
+       tests/test_register_structure.py; fault shift_from_below
+     - met, see 2
+   * - L4
+     - The register is co-simulated, so the whole-ADC power figure holds no
+       logic current.
+     - low
+     - The flow bench reports the routed block's power from OpenROAD at the
+       typical Liberty, with the activity of the gate-level run.
+     - figure flow.logic_power_uw; tests/test_flow_bench.py
+     - reported, see 2
    * - L5
      - Crossings of the ranges that the three corners miss (a low rppd on
        slow devices, a high rppd on fast ones, hot and cold at either supply)
@@ -142,6 +167,26 @@ runs in section 2.
        benches' rows at the crossings where each is worst.
      - signoff/alder_crossings.toml
      - see 2
+   * - N1
+     - One unit missing from the MSB costs only about 2 dB of SNDR, so the
+       planned DAC fault could not fail the 57 dB row, and the committed
+       array would not change under a patch of its generator alone.
+     - medium
+     - The slip is the MSB's group loop making 15 groups of 32 units (480),
+       with a build that regenerates the array.
+     - fault dac_msb_fifteen_groups (row sndr); tests/test_model.py
+     - caught, see 2
+   * - N4
+     - The six levels sit at code centres, so a model without tracking,
+       settling or the dummy's gain still agrees within 1 LSB.
+     - medium
+     - Two project rows: the top-plate differential at the decisions of the
+       six levels, and the sampling step's held error at three inputs,
+       against the model's.
+     - rows model_top_plate (adc bench) and model_tracking (bench
+       sample_step); tests/test_model.py (a model without the dummy fails
+       the first)
+     - met, see 2
    * - T1
      - d_cosim gives no levels in an operating point or a DC sweep and passes
        only 32 bits of a vector, two instances crash ngspice, and XSPICE
@@ -256,11 +301,11 @@ with the change that followed.
      - well under 1 LSB (1.95 mV)
    * - R6
      - ``signoff run signoff/alder.toml --only faults`` (binary trim); the unary trim's fault by hand: the patch applied to a copy, ``tools/gen_trim.py``, ``make netlists layout``, then ``signoff sim signoff/alder.toml offset --corner tt`` there (extracted)
-     - binary trim: under trim_lsb_double trim_step read 1.367 to 1.370 mV at the three corners and failed. Unary trim: under trim_unit_double (unit 16 drawn twice, in the generator and the layout script) LVS still matches and trim_step reads 1.319 mV on the extracted comparator (1.304 to 1.346 mV on 20 samples), so the row fails; CI's ``signoff run`` plants it again. The model is not built
+     - binary trim: under trim_lsb_double trim_step read 1.367 to 1.370 mV at the three corners and failed. Unary trim: under trim_unit_double (unit 16 drawn twice, in the generator and the layout script) LVS still matches and trim_step reads 1.319 mV on the extracted comparator (1.304 to 1.346 mV on 20 samples), so the row fails; CI's ``signoff run`` plants it again
      - trim_step fails under the fault
    * - R7
      - ``signoff sim logic``
-     - 0 failures over all 1024 codes, 0 unknowns after reset; under the mem_misses_end fault the bench reports 6652 failures (``signoff run signoff/alder.toml --only faults``)
+     - 0 failures over all 1024 codes, 0 unknowns after reset; under the shift_from_below fault the bench reports 17454 failures (the patch applied to a copy, benches/logic.py run there)
      - 0 failures
    * - R8
      - ``signoff sim offset --corner C``
@@ -282,6 +327,18 @@ with the change that followed.
      - ``signoff sim noise --corner tt``
      - 0.113 mV rms with the unary trim: preamp 0.096 mV, latch 0.562 mV at its own input divided by the preamp's gain of 9.42 (0.060 mV); 0.121 mV with the binary trim
      - at most 0.4 mV rms
+   * - S2
+     - ``signoff sim model --corner C`` (20 samples, extracted comparator)
+     - the model's comparator noise is the rms sum of its own two .noise runs: at tt nominal preamp 0.069 mV and latch 0.040 mV referred to the input (0.080 mV); at slow 0.081 and 0.035 mV, at fast 0.074 and 0.050 mV
+     - at most 0.4 mV rms, 0.30 mV in the SNDR budget
+   * - N1
+     - ``signoff sim model --corner tt`` in a copy with dac_msb_fifteen_groups applied and the array regenerated; ``pytest tests/test_model.py``
+     - SNDR 33.37 to 33.46 dB over 20 samples (60.72 to 60.89 dB clean), DNL 1 LSB; the unit tests give below 45 dB for 480 units and a DNL of exactly -1 LSB at code 511 for 511 units
+     - sndr fails under the fault
+   * - N4
+     - ``signoff sim adc --corner C``; ``signoff sim sample_step --corner C`` (tt, slow, fast)
+     - model and transistor codes agree at all six levels at every corner; top-plate differentials within 16 LSB of threshold (36 of 60 decisions) differ by at most 0.074 mV at tt, 0.121 mV at slow and 0.270 mV at fast (up to 5.99 mV over all 60, design notes, section 6.2); held error after the steps: transistors 0.0031, 0.0116 and 0.0450 mV, model 0.0000, 0.0073 and 0.0000 mV (tt, slow, fast)
+     - 0.33 mV and 0.195 mV
    * - L1
      - .ci/run from a clean clone, under ``env -i`` with an empty HOME and Debian's own python3 (3.13) first on PATH
      - passes: exit 0 in 21 min 00 s and 91.6 CPU-minutes on 8 cores; SIGNOFF OPEN for alder (sndr and model_agreement, waiting for the model), SIGNOFF PASS for alder_comparator and alder_crossings
@@ -290,6 +347,14 @@ with the change that followed.
      - ``signoff sim offset`` (20 samples at each of tt, slow and fast)
      - largest step between adjacent codes with mismatch: 0.686 mV on the schematic and 0.688 mV on the extracted layout (tt, sample 12; 60 values from 0.669 to 0.688). Met at the first attempt with the unary trim, so no further attempt was recorded
      - at most 0.7 mV
+   * - L3
+     - ``make logic`` (RTL); ``make flow`` (routed netlist, Icarus with the kit's cell models); the fault by hand: the patch applied to a copy of rtl/, tb/ and benches/, then benches/logic.py run there
+     - 0 failures over all 1024 codes in both, with DOUT read after every rising and falling edge on the RTL and at each of its changes on the routed netlist. Under shift_from_below the register bench reports 17454 failures. The routed netlist of the multiplexed output gave 1017 failures, DOUT changing two to four times at edge 11 (design notes, section 1.8). The synthesised register drives every DOUT bit from a flip-flop's Q (tests/test_register_structure.py)
+     - 0 failures
+   * - L4
+     - ``make flow`` (routed netlist and SPEF, typical Liberty, no process corner); ``signoff sim adc --corner tt`` (schematic)
+     - 5.464 uW for the routed register and trim decoder at 2.6 MHz: internal 4.335, switching 0.829, leakage 0.300 uW, of which 3.743 uW in the flip-flops, 1.235 uW in the clock tree and 0.486 uW in the other gates. The activity is the gate-level run of all 1024 codes, annotated on all 873 cell pins. With the 25.27 uW of the analog blocks, buffers and VREF, the converter draws about 30.7 uW at tt
+     - the power row's 100 uW at tt, with the analog blocks
    * - L5
      - ``signoff run signoff/alder_crossings.toml``
      - see the crossing table below

@@ -9,24 +9,22 @@ module alder_logic #(
 ) (
   input  logic            clk,
   input  logic            rst_n,
-  input  logic            end_flag,
-  input  logic [BITS-1:0] code,
+  input  logic            load,
   input  logic [BITS-1:0] selected,
   output logic [BITS-1:0] dout
 );
 
   logic [BITS-1:0] held;
 
-  // The held copy loads the slices' selected data at the edge that ends the
-  // EOC cycle. The end flag keeps every slice on MEM there, so that data is
-  // the converted code while the slices themselves take the preset.
+  // At the last decision's edge slice 0 is on COMP and every slice above it
+  // on MEM, so the slices' selected data is the finished code.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       held <= '0;
-    else if (end_flag)
+    else if (load)
       held <= selected;
   end
 
-  assign dout = end_flag ? code : held;
+  assign dout = held;
 
 endmodule

@@ -16,6 +16,7 @@ module alder_sar (
 
   localparam int BITS = 10;
 
+  logic            last_decision;
   logic            end_flag;
   logic            tracking;
   logic [BITS-1:0] selected;
@@ -31,11 +32,12 @@ module alder_sar (
   // ----------------------------------------------------------------------------
 
   alder_sequencer sequencer (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .trial_last (b[0]),
-    .end_flag   (end_flag),
-    .tracking   (tracking)
+    .clk           (clk),
+    .rst_n         (rst_n),
+    .trial_last    (b[0]),
+    .last_decision (last_decision),
+    .end_flag      (end_flag),
+    .tracking      (tracking)
   );
 
   // ----------------------------------------------------------------------------
@@ -78,8 +80,7 @@ module alder_sar (
   ) output_register (
     .clk      (clk),
     .rst_n    (rst_n),
-    .end_flag (end_flag),
-    .code     (b),
+    .load     (last_decision),
     .selected (selected),
     .dout     (dout)
   );

@@ -8,6 +8,7 @@ module alder_sequencer (
   input  logic clk,
   input  logic rst_n,
   input  logic trial_last,
+  output logic last_decision,
   output logic end_flag,
   output logic tracking
 );
@@ -52,11 +53,13 @@ module alder_sequencer (
   // The extra stage of the register. It loads slice 0's trial flag at the last
   // decision and is cleared by the preset that follows.
 
+  assign last_decision = trial_last & !tracking;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       end_flag <= 1'b0;
     else
-      end_flag <= trial_last & !tracking;
+      end_flag <= last_decision;
   end
 
 endmodule

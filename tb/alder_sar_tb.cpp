@@ -125,8 +125,16 @@ class Bench {
     previous_sample_ = dut_->sample;
     dut_->comp = held_code_ >= dut_->b ? 1 : 0;
 
+    // COMP changes and the falling edge come between rising edges, so DOUT
+    // must follow neither.
     dut_->clk = 0;
     dut_->eval();
+    if (dut_->rst_n) {
+      ++checks_;
+      if (dut_->dout != last_dout_)
+        fail("timing", "DOUT changed from %d to %d between rising edges",
+             last_dout_, dut_->dout);
+    }
   }
 
   // One conversion from the first tracking cycle to its EOC edge.
@@ -178,8 +186,9 @@ class Bench {
            wanted, model_.phase(), held_code_);
   }
 
-  // Run lengths of SAMPLE and EOC, and DOUT changing only as EOC rises. The
-  // first SAMPLE run after a reset is cut short by the reset.
+  // Run lengths of SAMPLE and EOC, and DOUT changing only at the reference's
+  // last decision, where EOC rises. The first SAMPLE run after a reset is cut
+  // short by the reset.
   void monitor() {
     if (run_valid_ && dut_->sample != last_sample_) {
       int wanted = last_sample_ ? TRACKING : CYCLES - TRACKING;
@@ -196,9 +205,9 @@ class Bench {
     if (dut_->eoc && last_eoc_)
       fail("timing", "EOC high for more than one cycle");
     ++checks_;
-    if (dut_->dout != last_dout_ && !(dut_->eoc && !last_eoc_))
-      fail("timing", "DOUT changed from %d to %d without EOC rising",
-           last_dout_, dut_->dout);
+    if (dut_->dout != last_dout_ && model_.phase() != BITS)
+      fail("timing", "DOUT changed from %d to %d at phase %d", last_dout_,
+           dut_->dout, model_.phase());
 
     last_sample_ = dut_->sample;
     last_eoc_    = dut_->eoc;

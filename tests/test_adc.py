@@ -132,3 +132,38 @@ def test_average_power_of_a_constant_current():
     assert adc.average_power(time, charge, 1.2, 0.2e-6, 0.7e-6) == pytest.approx(30e-6)
     with pytest.raises(adc.MeasurementError):
         adc.average_power(time, charge, 1.2, 0.7e-6, 0.2e-6)
+
+
+# ------------------------------------------------------------------------------
+# Top plates at the decisions
+# ------------------------------------------------------------------------------
+
+def decision_record(period=100e-9, conversions=2):
+    """CLK high in the first half of each period; TOPN - TOPP steps to
+    k + 1 mV at each rising edge k, so each falling edge reads its own."""
+    time = np.linspace(0, (conversions * 13 + 1) * period, 40001)
+    clk = np.where((time % period) < period / 2, 1.2, 0.0)
+    step = np.floor(time / period)
+    topp = np.full_like(time, 0.475)
+    topn = topp + (step + 1) * 1e-3
+    return time, clk, topp, topn
+
+
+def test_decisions_read_before_each_falling_edge():
+    time, clk, topp, topn = decision_record()
+    starts = [0.5e-9, 13 * 100e-9 + 0.5e-9]
+    read = adc.decision_differentials(time, clk, topp, topn, 1.2, starts, 100e-9, 1e-9)
+    assert read.shape == (2, 10)
+    assert read[0] == pytest.approx(np.arange(1, 11) * 1e-3, abs=1e-9)
+    assert read[1] == pytest.approx(np.arange(14, 24) * 1e-3, abs=1e-9)
+    swapped = adc.decision_differentials(time, clk, topn, topp, 1.2, starts, 100e-9, 1e-9)
+    assert swapped == pytest.approx(-read)
+
+
+def test_decisions_need_ten_edges():
+    time, clk, topp, topn = decision_record()
+    with pytest.raises(adc.MeasurementError, match="falling CLK edges"):
+        adc.decision_differentials(time, clk, topp, topn, 1.2, [time[-1] - 500e-9],
+                                   100e-9, 1e-9)
+    with pytest.raises(adc.MeasurementError):
+        adc.decision_differentials(time, clk, topp[:-1], topn, 1.2, [0.5e-9], 100e-9, 1e-9)

@@ -28,7 +28,7 @@ def test_clean_bench_has_no_failures():
 
 
 def test_planted_fault_count_is_read():
-    assert logic.bench_failures(case("register_bench_mem_fault.log")) == 6652
+    assert logic.bench_failures(case("register_bench_shift_fault.log")) == 17454
 
 
 def test_failed_field_is_not_confused_with_others():
@@ -51,7 +51,7 @@ def test_bad_bench_summary_fails(log):
 
 
 def test_truncated_fault_log_fails():
-    log = case("register_bench_mem_fault.log")
+    log = case("register_bench_shift_fault.log")
     with pytest.raises(logic.BenchError):
         logic.bench_failures(log[:log.rindex("alder_sar bench")])
 
@@ -104,7 +104,7 @@ def test_garbled_simulator_output_exits_nonzero(monkeypatch, tmp_path, capsys):
 def test_figures_are_printed(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic, "register_bench",
-                        lambda work: case("register_bench_mem_fault.log"))
+                        lambda work: case("register_bench_shift_fault.log"))
     monkeypatch.setattr(logic, "reset_test",
                         lambda work: case("reset_test_unreset_hold.log"))
     monkeypatch.setattr(logic, "decoder_bench",
@@ -112,8 +112,8 @@ def test_figures_are_printed(monkeypatch, tmp_path, capsys):
                                      "alder_trim_decoder bench: 32 codes, 1984 checks, 1 failed\n")
     assert logic.main() == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if "=" in line]
-    assert lines == ["register_failures = 6652", "decoder_failures = 1", "failures = 6653",
-                     "reset_unknowns = 170"]
+    assert lines == ["register_failures = 17454", "decoder_failures = 1",
+                     "failures = 17455", "reset_unknowns = 170"]
 
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_register_structure.py : flip-flop count of the synthesised register
+# test_register_structure.py : flip-flops of the synthesised register
 # ==============================================================================
 
 import json
@@ -34,3 +34,28 @@ def test_register_has_one_flop_per_slice(tmp_path):
     assert sequencer == [3]
     assert held == [10]
     assert flops["\\alder_sar"] == 0
+
+
+def drivers_of_port(tmp_path, port):
+    netlist = tmp_path / "flat.json"
+    script = (f"read_slang {' '.join(SOURCES)} --top alder_sar; "
+              f"synth -top alder_sar -flatten; write_json {netlist}")
+    subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT, check=True,
+                   capture_output=True, timeout=300)
+    module = json.loads(netlist.read_text())["modules"]["alder_sar"]
+    drivers = {}
+    for cell in module["cells"].values():
+        for name, direction in cell["port_directions"].items():
+            if direction == "output":
+                for bit in cell["connections"][name]:
+                    drivers[bit] = (cell["type"], name)
+    return [drivers.get(bit) for bit in module["ports"][port]["bits"]]
+
+
+def test_dout_is_driven_by_flops_alone(tmp_path):
+    drivers = drivers_of_port(tmp_path, "dout")
+    assert len(drivers) == 10
+    for driver in drivers:
+        assert driver is not None
+        cell, pin = driver
+        assert "DFF" in cell and pin == "Q"

@@ -10,6 +10,7 @@ import sys
 
 UNIT_SIDE_UM = 2.53
 BITS = 10
+GROUP_UNITS = 32           # capacitor units behind one gate unit and one driver unit
 
 
 def unit_capacitance_ff(side_um):
@@ -36,12 +37,23 @@ def netlist(bits=BITS, side_um=UNIT_SIDE_UM):
         "",
         f".subckt alder_cdac {ports}",
     ]
-    for net, count in groups(bits):
+    unit = f"cap_cmim w={side_um:.2f}u l={side_um:.2f}u"
+    for position, (net, count) in enumerate(groups(bits)):
         lines.append("")
         lines.append(f"* {net}, {count} unit{'s' if count > 1 else ''}")
+
+        # The MSB is typed group by group, a group being the units that one
+        # of its switch units serves, so that each group can be placed
+        # beside its switch.
+        if position == 0 and count > GROUP_UNITS:
+            for group in range(count // GROUP_UNITS):
+                lines.append(f"* {net} group {group}")
+                for index in range(GROUP_UNITS):
+                    lines.append(f"XC{net[3:]}_{group}_{index} TOP {net} {unit}")
+            continue
+
         for index in range(count):
-            lines.append(f"XC{net[3:]}_{index} TOP {net} cap_cmim "
-                         f"w={side_um:.2f}u l={side_um:.2f}u")
+            lines.append(f"XC{net[3:]}_{index} TOP {net} {unit}")
     lines += ["", ".ends alder_cdac", ""]
     return "\n".join(lines)
 
