@@ -302,14 +302,14 @@ def comparator_deck(header, netlist, root, vdd, temp, code, decoder, latch, cont
         "RSXB sxb 0 2k noisy=0",
         "VSINP sinp 0 dc 0.45 ac 1",
         "VSINN sinn 0 dc 0.45",
-        ".control",
-        "set numdgt=10",
-        "set wr_vecnames",
-        "set wr_singlescale",
     ]
-    lines += control
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return _finish(lines, control)
+
+
+def _finish(lines, control):
+    """The deck with its control block, tables written with names."""
+    lines = lines + [".control", "set numdgt=10", "set wr_vecnames", "set wr_singlescale"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
 def _sweep():
@@ -435,14 +435,8 @@ def dac_deck(header, netlist, root, vdd, temp, vref, control):
         "XDUP  low en enb dup dref vdd 0 alder_driver",
         f"VDDOWN 0   ddown dc {-PROBE}",
         "XDDN  vdd en enb ddown dref vdd 0 alder_driver",
-        ".control",
-        "set numdgt=10",
-        "set wr_vecnames",
-        "set wr_singlescale",
     ]
-    lines += control
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return _finish(lines, control)
 
 
 DAC_VALUES = tuple(f"current_{side}{bit}" for side in SIDES for bit in BITS) + \
@@ -598,6 +592,16 @@ def measure_dac(header, netlist, root, vdd, temp, vref, workdir=None):
     log = ngspice.run(dac_deck(header, netlist, root, vdd, temp, vref,
                                dac_control(table.name)), "blocks_dac", workdir)
     return dac_parameters(log, _written(table))
+
+
+def measure_run(trim_code=None):
+    """Parameters of the run that signoff started: its corner, cells and
+    folder."""
+    header, netlist = ngspice.header_and_netlist()
+    return measure(header, netlist, Path(__file__).resolve().parent.parent,
+                   float(ngspice.signoff_env("SIGNOFF_VDD")),
+                   float(ngspice.signoff_env("SIGNOFF_TEMP")),
+                   float(ngspice.signoff_env("SIGNOFF_VREF")), trim_code=trim_code)
 
 
 # ------------------------------------------------------------------------------

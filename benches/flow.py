@@ -43,21 +43,28 @@ class FlowError(RuntimeError):
 # Report parsing
 # ------------------------------------------------------------------------------
 
-def corner_report(log, corner):
-    """Slack and routing counts that report.tcl printed for one corner."""
+def keyed_values(lines, corner, keys, what):
+    """{key: value} of (corner, key, value) report lines, each key of KEYS
+    exactly once and every line of CORNER."""
     found = {}
-    for name, key, value in REPORT_LINE.findall(log):
+    for name, key, value in lines:
         if name != corner:
-            raise FlowError(f"{corner} report holds a line of corner {name}")
-        if key not in REPORT_KEYS or key in found:
-            raise FlowError(f"{corner} report: unexpected or repeated {key}")
+            raise FlowError(f"{what} holds a line of corner {name}")
+        if key not in keys or key in found:
+            raise FlowError(f"{what}: unexpected or repeated {key}")
         try:
             found[key] = float(value)
         except ValueError as error:
-            raise FlowError(f"{corner} report: {key} is '{value}'") from error
-    missing = [key for key in REPORT_KEYS if key not in found]
+            raise FlowError(f"{what}: {key} is '{value}'") from error
+    missing = [key for key in keys if key not in found]
     if missing:
-        raise FlowError(f"{corner} report lacks {', '.join(missing)}")
+        raise FlowError(f"{what} lacks {', '.join(missing)}")
+    return found
+
+
+def corner_report(log, corner):
+    """Slack and routing counts that report.tcl printed for one corner."""
+    found = keyed_values(REPORT_LINE.findall(log), corner, REPORT_KEYS, f"{corner} report")
     if found["endpoints"] < 1:
         raise FlowError(f"{corner} report has no timing endpoints")
     for key in ("setup_slack_ns", "hold_slack_ns"):
@@ -103,19 +110,7 @@ def gate_level_failures(log):
 
 def power_report(log):
     """Power and VCD annotation that power.tcl printed at the typical corner."""
-    found = {}
-    for corner, key, value in POWER_LINE.findall(log):
-        if corner != "typ":
-            raise FlowError(f"power report holds a line of corner {corner}")
-        if key not in POWER_KEYS or key in found:
-            raise FlowError(f"power report: unexpected or repeated {key}")
-        try:
-            found[key] = float(value)
-        except ValueError as error:
-            raise FlowError(f"power report: {key} is '{value}'") from error
-    missing = [key for key in POWER_KEYS if key not in found]
-    if missing:
-        raise FlowError(f"power report lacks {', '.join(missing)}")
+    found = keyed_values(POWER_LINE.findall(log), "typ", POWER_KEYS, "power report")
     if found["annotated_pins"] < 1 or found["unannotated_pins"] != 0:
         raise FlowError(f"VCD annotated {found['annotated_pins']:.0f} pins and left "
                         f"{found['unannotated_pins']:.0f} without activity")

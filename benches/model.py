@@ -13,19 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from alder import blocks, model, ngspice                       # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-
 
 def main():
-    vdd = float(ngspice.signoff_env("SIGNOFF_VDD"))
-    temp = float(ngspice.signoff_env("SIGNOFF_TEMP"))
-    vref = float(ngspice.signoff_env("SIGNOFF_VREF"))
     seed = model.noise_seed()
-    header, netlist = ngspice.header_and_netlist()
     workdir = ngspice.run_dir()
 
     started = time.monotonic()
-    parameters = blocks.measure(header, netlist, ROOT, vdd, temp, vref, workdir=workdir)
+    parameters = blocks.measure_run()
     measured = time.monotonic() - started
 
     converter = model.Model(parameters, seed=seed)

@@ -11,8 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from alder import blocks, model, ngspice                       # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-
 FREQUENCY_BINS = (5, 51, 205, 409, 819, 1229, 1637, 2047)
 DENSITY_POINTS = 1 << 18
 DENSITY_BIN = 4099           # odd, so every phase of the record is distinct
@@ -37,13 +35,8 @@ def density_codes(converter):
 
 
 def main():
-    vdd = float(ngspice.signoff_env("SIGNOFF_VDD"))
-    temp = float(ngspice.signoff_env("SIGNOFF_TEMP"))
-    vref = float(ngspice.signoff_env("SIGNOFF_VREF"))
-    seed = model.noise_seed()
-    header, netlist = ngspice.header_and_netlist()
-    parameters = blocks.measure(header, netlist, ROOT, vdd, temp, vref, workdir=ngspice.run_dir())
-    converter = model.Model(parameters, seed=seed)
+    parameters = blocks.measure_run()
+    converter = model.Model(parameters, seed=model.noise_seed())
 
     print("model_records: figures are from the Python conversion model, with parameters "
           f"from block simulations of this run ({parameters.netlist_kind} comparator)")

@@ -91,7 +91,8 @@ typed by tools/gen_cdac.py, and the levels above are hand-written SPICE.
        schematic)
    * - alder_cdac
      - 512 to 1 units and a dummy of 10 fF cap_cmim a side, each a separate
-       instance
+       instance, the MSB typed as 16 groups of 32 units, one for each of its
+       switch units
      - 10.24 pF a side, nominal
    * - alder_driver
      - Tri-state inverter on VREF and VSS, one instance a bit scaled by its
