@@ -31,7 +31,8 @@ instead of the inverted code.
 
 The table gives each row of the specification and the project's own rows
 with its worst figure over corners and samples, from the clean-clone CI run
-named under Building and testing (`signoff run signoff/alder.toml`). The
+of commit 98c6bb0 (`signoff run signoff/alder.toml`, see Building and
+testing). The
 datasheet, section 5, gives every corner. The comparator rows run on the
 drawn comparator's extraction, the whole-ADC rows on the schematic, and the
 SNDR and DNL on the model, whose parameters come from block simulations of
@@ -84,6 +85,20 @@ Two commands do all the set-up on a fresh machine.
 | `make check`      | builds everything, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, side by side |
 
 CI runs .ci/run, which installs what it needs and calls `make check`.
+From a clean clone of commit 98c6bb0, under `env -i` with an empty HOME and
+Debian's own python3 first on PATH, it took 23 min 56 s on 8 cores and
+106.5 CPU-minutes (the user time of .ci/run; CI's budget is 200), and every
+configuration ended with SIGNOFF PASS. The configurations ran side by side:
+
+| Configuration    | CPU (user)  | Wall         |
+|------------------|-------------|--------------|
+| alder            | 98.3 min    | 23 min 19 s  |
+| alder_comparator | 1.8 min     | 1 min 37 s   |
+| alder_crossings  | 5.6 min     | 2 min 01 s   |
+
+The model's bench ran 60 times for the sndr and dnl rows and 60 more under
+the planted DAC fault, each run about 4.3 s of block simulations and 0.4 s
+of model, by the times that the runs print (about 9.4 minutes in all).
 
 Runs outside CI are make targets, and their results are kept in the
 datasheet and the design review: `make layout`, `make plots`,
