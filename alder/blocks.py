@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from alder import bench, ngspice
-from alder.comparator import (EDGE, LINES, TRIM_BITS, comparator_levels, decoder_bits,
-                              decoder_deck)
+from alder.comparator import (EDGE, LINES, TRIM_BITS, at_condition, comparator_levels,
+                              decoder_bits, decoder_deck)
 from alder.netlist import comparator_netlist
 from alder.ngspice import SimulationError
 
@@ -222,16 +222,8 @@ def keep_code(shifts, given=None):
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-TEMP_LINE = re.compile(r"^\s*\.temp\b", re.I)
-VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=", re.I)
-
-
 def _head(title, header, netlist, vdd, temp):
-    lines = [title]
-    lines += [line for line in header.splitlines()
-              if not (TEMP_LINE.match(line) or VDD_LINE.match(line))]
-    lines += [f".temp {temp}", f".param vdd={vdd}", netlist]
-    return lines
+    return [title] + at_condition(header, vdd, temp) + [netlist]
 
 
 def latch_inputs(netlist, root):

@@ -263,6 +263,13 @@ TEMP_LINE = re.compile(r"^\s*\.temp\b", re.I)
 VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=", re.I)
 
 
+def at_condition(header, vdd, temp):
+    """Lines of HEADER with its own .temp and vdd replaced by VDD and TEMP."""
+    lines = [line for line in header.splitlines()
+             if not (TEMP_LINE.match(line) or VDD_LINE.match(line))]
+    return lines + [f".temp {temp}", f".param vdd={vdd}"]
+
+
 def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
     """Deck lines of the comparator between two 10.24 pF top plates. The
     header's own .temp and vdd are replaced, because the session moves
@@ -270,13 +277,7 @@ def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
     sources that the session sets from the decoder's own run (decode_all):
     they are static, and XSPICE gates in the transient would double its time
     and go stale after the first."""
-    lines = ["* alder comparator decisions"]
-    for line in header.splitlines():
-        if TEMP_LINE.match(line) or VDD_LINE.match(line):
-            continue
-        lines.append(line)
-    lines.append(f".temp {temp}")
-    lines.append(f".param vdd={vdd}")
+    lines = ["* alder comparator decisions"] + at_condition(header, vdd, temp)
     lines.extend(netlist.splitlines())
     lines.extend(comparator_levels(netlist, root))
     lines += [

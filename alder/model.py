@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from alder import bench
-from alder.adc import BITS, CODES, MID_CODE, lsb
+from alder.adc import BITS, CODES, MID_CODE
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -143,13 +143,12 @@ class Model:
     """The conversion with one parameter set. SEED fixes every noise draw."""
     parameters: object
     seed: int = 1
-    units: tuple = None
     values: dict = field(init=False)
     sides: dict = field(init=False)
 
     def __post_init__(self):
         self.values = checked(self.parameters)
-        gate_units, driver_units = self.units or switch_units()
+        gate_units, driver_units = switch_units()
         self.sides = {
             "p": Side(self.values["cap_p"], self.values["parasitic_p"], gate_units, driver_units),
             "n": Side(self.values["cap_n"], self.values["parasitic_n"], gate_units, driver_units),
@@ -495,7 +494,3 @@ def sine_figures(model, count=RECORD, signal_bin=SIGNAL_BIN, level_dbfs=LEVEL_DB
     codes, _ = model.convert(vinp, vinn)
     sndr = sndr_db(codes, signal_bin)
     return {"sndr_db": sndr, "enob": enob(sndr), "codes": codes, "frequency": frequency}
-
-
-def ideal_lsb(model):
-    return lsb(model.values["vref"])

@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alder import ngspice                                      # noqa: E402
 from alder.netlist import describe                             # noqa: E402
-from alder.comparator import LINES, VCM, Comparator, comparator_levels, decode_all  # noqa: E402
+from alder.comparator import (LINES, VCM, Comparator, at_condition,  # noqa: E402
+                              comparator_levels, decode_all)
 from alder.trim import CODES, TrimError, trim, trim_range, trip_point  # noqa: E402
 
 TRIM_VDD = 1.2
@@ -33,10 +34,8 @@ MEMORY_RESOLUTION = 5e-6   # bisection bracket of the memory check, nominal only
 # drops out of every difference taken here.
 
 def dc_deck(header, netlist, root, decoder):
-    lines = ["* alder trim shift per code"]
-    lines += [line for line in header.splitlines()
-              if not line.lower().startswith((".temp", ".param vdd"))]
-    lines += [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}", netlist]
+    lines = ["* alder trim shift per code"] + at_condition(header, TRIM_VDD, TRIM_TEMP)
+    lines += [netlist]
     lines += comparator_levels(netlist, root)
     # The operating point before each sweep needs gmin stepping, which on the
     # extracted layout can leave a node between two rppd bars singular for
