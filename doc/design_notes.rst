@@ -351,3 +351,12 @@ and the fix that was taken.
    a decision, so the top-plate row compares the decisions within 16 LSB,
    the 30 mV of the balance sweep, and prints the figure over all 60
    decisions beside it.
+
+6.3 A close agreement read as a missing unit
+   The sampling-step bench's difference of model and transistors read
+   0.0050 mV at slow, and signoff refused it as a figure that "seems not to
+   be printed in mV" against its 0.195 mV limit (``signoff sim
+   signoff/alder.toml sample_step --corner slow``, schematic). The figure is
+   in mV and is that small because the model's tracking term (0.0073 mV)
+   lies close to the transistors' held error (0.0101 mV), so the bench lists
+   it in ``as_printed``, as section 4.3 did for the port trim.
