@@ -96,6 +96,11 @@ configuration ended with SIGNOFF PASS. The configurations ran side by side:
 | alder_comparator | 1.8 min     | 1 min 37 s   |
 | alder_crossings  | 5.6 min     | 2 min 01 s   |
 
+A second clean-clone run, of commit 37e7d9f after a refactor that leaves
+every deck unchanged, printed the same figures in every row and took
+25 min 20 s and 114.7 CPU-minutes (alder 105.4, alder_comparator 2.1,
+alder_crossings 6.4), every configuration again ending with SIGNOFF PASS.
+
 The model's bench ran 60 times for the sndr and dnl rows and 60 more under
 the planted DAC fault, each run about 4.3 s of block simulations and 0.4 s
 of model, by the times that the runs print (about 9.4 minutes in all).
