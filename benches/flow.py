@@ -11,6 +11,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from alder import runlog                                      # noqa: E402
 
 PERIOD_NS = 384.615
 LIBERTY = {
@@ -92,20 +95,7 @@ def violations(drc_errors, reports):
 
 def gate_level_failures(log):
     """Failed checks of the gate-level run, from its summary line."""
-    matches = GATE_SUMMARY.findall(log)
-    if len(matches) != 1:
-        raise FlowError(f"gate-level run: expected one summary line, found {len(matches)}")
-    conversions, checks, failed = (int(field) for field in matches[0])
-    if conversions < CODES:
-        raise FlowError(f"gate-level run made {conversions} of {CODES} conversions")
-    if checks < conversions:
-        raise FlowError(f"gate-level run made only {checks} checks")
-    reported = log.count("FAIL ")
-    if failed == 0 and reported:
-        raise FlowError(f"gate-level run reports 0 failed but prints {reported} failures")
-    if failed and not reported:
-        raise FlowError(f"gate-level run reports {failed} failed but prints none")
-    return failed
+    return runlog.sequence_failures(GATE_SUMMARY, log, "gate-level run", CODES, FlowError)
 
 
 def power_report(log):

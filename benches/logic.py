@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from alder import runlog                                      # noqa: E402
 
 REGISTER_RTL = ["rtl/alder_sar_slice.sv", "rtl/alder_sequencer.sv",
                 "rtl/alder_logic.sv", "rtl/alder_sar.sv"]
@@ -31,29 +34,14 @@ class BenchError(RuntimeError):
 # Summary parsing
 # ------------------------------------------------------------------------------
 
-def only_match(pattern, log, what):
-    matches = pattern.findall(log)
-    if len(matches) != 1:
-        raise BenchError(f"{what}: expected one summary line, found {len(matches)}")
-    return [int(field) for field in matches[0]]
-
-
 def bench_failures(log):
     """Failed checks of the Verilator bench, from its summary line."""
-    conversions, checks, failed = only_match(BENCH_SUMMARY, log, "register bench")
-    if conversions < CODES:
-        raise BenchError(f"register bench ran {conversions} of {CODES} conversions")
-    if checks < conversions:
-        raise BenchError(f"register bench made only {checks} checks")
-    reported = log.count("FAIL ")
-    if failed == 0 and reported:
-        raise BenchError(f"register bench reports 0 failed but prints {reported} failures")
-    return failed
+    return runlog.sequence_failures(BENCH_SUMMARY, log, "register bench", CODES, BenchError)
 
 
 def reset_unknowns(log):
     """Unknown output bits counted by the Icarus reset test."""
-    checks, unknowns = only_match(RESET_SUMMARY, log, "reset test")
+    checks, unknowns = runlog.only_match(RESET_SUMMARY, log, "reset test", BenchError)
     if checks == 0:
         raise BenchError("reset test made no checks")
     reported = log.count("FAIL ")
@@ -64,7 +52,7 @@ def reset_unknowns(log):
 
 def decoder_failures(log):
     """Failed checks of the Icarus trim decoder bench, from its summary line."""
-    codes, checks, failed = only_match(DECODER_SUMMARY, log, "decoder bench")
+    codes, checks, failed = runlog.only_match(DECODER_SUMMARY, log, "decoder bench", BenchError)
     if codes != TRIM_CODES or checks != 2 * TRIM_CODES * (TRIM_CODES - 1):
         raise BenchError(f"decoder bench checked {codes} codes with {checks} checks")
     reported = log.count("FAIL ")

@@ -41,6 +41,7 @@ def test_failed_field_is_not_confused_with_others():
     "FAIL conversion at edge 70: DOUT is 767\n",
     "alder_sar bench: 1026 conversions, 82157 checks, failed\n",
     "alder_sar bench: 1026 conversions, 82157 checks, 2 failed\n" * 2,
+    "alder_sar bench: 1026 conversions, 82157 checks, 2 failed\n",
     "alder_sar bench: 12 conversions, 300 checks, 0 failed\n",
     "alder_sar bench: 1026 conversions, 0 checks, 0 failed\n",
     "FAIL reset\nalder_sar bench: 1026 conversions, 82157 checks, 0 failed\n",
