@@ -100,6 +100,11 @@ A second clean-clone run, of commit 37e7d9f after a refactor that leaves
 every deck unchanged, printed the same figures in every row and took
 25 min 20 s and 114.7 CPU-minutes (alder 105.4, alder_comparator 2.1,
 alder_crossings 6.4), every configuration again ending with SIGNOFF PASS.
+A third, of commit 47c253d, which changes only the logic and flow benches'
+reading of the register's summary line, again printed the same figures in
+every row of the results table and took 28 min 41 s and 126.9 CPU-minutes
+(alder 116.8, alder_comparator 2.2, alder_crossings 6.9), every
+configuration ending with SIGNOFF PASS.
 
 The model's bench ran 60 times for the sndr and dnl rows and 60 more under
 the planted DAC fault, each run about 4.3 s of block simulations and 0.4 s
