@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 from alder import bench, ngspice
 from alder.comparator import (EDGE, LINES, TRIM_BITS, at_condition, comparator_levels,
-                              decoder_bits, decoder_deck)
+                              decode_all)
 from alder.netlist import comparator_netlist
 from alder.ngspice import SimulationError
 
@@ -73,40 +72,8 @@ class Parameters:
 
 
 # ------------------------------------------------------------------------------
-# Log and table readers
+# Sweep tables
 # ------------------------------------------------------------------------------
-
-ASSIGNMENT = re.compile(r"^\s*([^\s=]+)\s*=\s*(.*?)\s*$")
-
-
-def _finite(name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SimulationError(f"{name} = '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise SimulationError(f"{name} is {text}")
-    return value
-
-
-def read_values(log, names):
-    """{name: value} of the 'name = value' lines that ngspice printed for
-    NAMES. Every name must appear exactly once with a finite number."""
-    wanted = set(names)
-    found = {}
-    for line in log.splitlines():
-        match = ASSIGNMENT.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise SimulationError(f"{name} is printed twice")
-        found[name] = _finite(name, match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationError(f"log has no value for {', '.join(missing)}")
-    return {name: found[name] for name in names}
-
 
 def read_table(text, columns):
     """{column: values} of a wrdata file written with wr_vecnames and
@@ -125,7 +92,7 @@ def read_table(text, columns):
             raise SimulationError(f"sweep table line {number} holds {len(words)} of "
                                   f"{len(header)} values")
         for column in columns:
-            table[column].append(_finite(f"{column} on line {number}",
+            table[column].append(ngspice.number(f"{column} on line {number}",
                                          words[header.index(column)]))
     return table
 
@@ -255,7 +222,8 @@ def latch_inputs(netlist, root):
 
 def comparator_deck(header, netlist, root, vdd, temp, code, decoder, latch, control):
     """The comparator at its pins, latch in reset, trim lines from VCODE
-    through the decoder's table, and a copy of the latch's input stage."""
+    through the decoder's table, and a copy of the latch's input stage
+    where LATCH gives its devices."""
     lines = _head("* alder comparator blocks", header, netlist, vdd, temp)
     lines += comparator_levels(netlist, root)
 
@@ -279,13 +247,16 @@ def comparator_deck(header, netlist, root, vdd, temp, code, decoder, latch, cont
         terms = [f"(v(code) > {number - 0.5}) * (v(code) < {number + 0.5})" for number in high]
         lines.append(f"B{line} {line} 0 v = {vdd} * ({' + '.join(terms) or '0'})")
 
-    # The comparator comes first, so that it draws the same mismatch as in
-    # the offset bench. At tt, seed 1, every code's balance point agreed with
-    # that bench's sweep to 0.1 uV.
+    # The comparator is the first instance, as in the offset bench's decision
+    # deck, so that it draws the same mismatch there. At tt, seed 1, every
+    # code's balance point agreed to 0.1 uV with 32 separate 0.25 mV sweeps,
+    # one a code.
     lines.append("XDUT topp topn lck " + " ".join(LINES) + " comp vdd 0 alder_comparator")
     lines.append("XLOAD compb comp vdd 0 sg13g2_inv_1")
     lines.append(f".nodeset v(comp)=0 v(xdut.xlatch.compb)={vdd}")
 
+    if latch is None:
+        return _finish(lines, control)
     lines += [
         "XSMT stail 0    vdd   vdd " + " ".join(latch["XMT"]),
         "XSMA sxa   sinp stail vdd " + " ".join(latch["XMA"]),
@@ -466,7 +437,7 @@ def dac_control(data):
 def dac_parameters(dac_log, gate_table):
     """The DAC's fields of Parameters from the DAC run's log and gate table.
     Each side's parasitic here leaves out the comparator's input."""
-    dac = read_values(dac_log, DAC_VALUES)
+    dac = ngspice.figures(dac_log, DAC_VALUES)
     caps = {side: [farads(dac[f"current_{side}{bit}"], name=f"cap_{side}{bit}") for bit in BITS]
             for side in SIDES}
 
@@ -505,7 +476,7 @@ def assemble(vdd, temp, vref, kind, trim_table, code, comparator_log, offset_tab
     code nearest balance."""
     shifts = trim_shifts(read_table(trim_table, ("balance", "input", "code")))
     code = keep_code(shifts, code)
-    comparator = read_values(comparator_log, CORNER_VALUES)
+    comparator = ngspice.figures(comparator_log, CORNER_VALUES)
     table = read_table(offset_table, ("balance", "input"))
     offset = balance_point(table["input"], table["balance"], f"code {code} at the corner")
     if not 0 < comparator["integration"] < LATCH_STOP - CLOCK_FALL:
@@ -540,6 +511,21 @@ def _written(path):
     return path.read_text()
 
 
+def trim_sweep(header, netlist, root, decoder, name="blocks_trim", workdir=None):
+    """(balance point in mV per code, the sweep's table) at the trim
+    condition: one nested DC sweep of preamp and trim with the latch in
+    reset, run as NAME in WORKDIR (the bench's folder by default). The
+    latch's own offset is the same at every code, so it drops out of every
+    difference between codes."""
+    workdir = Path(workdir) if workdir else ngspice.run_dir()
+    table = workdir / f"{name}.data"
+    table.unlink(missing_ok=True)
+    ngspice.run(comparator_deck(header, netlist, root, TRIM_VDD, TRIM_TEMP, 0, decoder, None,
+                                trim_control(table.name)), name, workdir)
+    text = _written(table)
+    return trim_shifts(read_table(text, ("balance", "input", "code"))), text
+
+
 def measure(header, netlist, root, vdd, temp, vref, trim_code=None, workdir=None):
     """Block parameters of one conversion at this corner and mismatch sample,
     from four ngspice runs: the trim decoder, the comparator at the trim
@@ -550,18 +536,14 @@ def measure(header, netlist, root, vdd, temp, vref, trim_code=None, workdir=None
     workdir = Path(workdir) if workdir else ngspice.run_dir()
     kind = comparator_netlist(netlist)[0]
     latch = latch_inputs(netlist, root)
-    log = ngspice.run(decoder_deck(root, TRIM_VDD), "blocks_decoder", workdir)
-    decoder = decoder_bits(log, TRIM_VDD)
-    tables = {name: workdir / f"blocks_{name}.data" for name in ("trim", "offset", "gate")}
+    decoder = decode_all(root, TRIM_VDD, "blocks_decoder", workdir)
+    tables = {name: workdir / f"blocks_{name}.data" for name in ("offset", "gate")}
     for path in tables.values():
         path.unlink(missing_ok=True)
 
     # balance point per code at the trim condition
-    ngspice.run(comparator_deck(header, netlist, root, TRIM_VDD, TRIM_TEMP, 0, decoder, latch,
-                                trim_control(tables["trim"].name)), "blocks_trim", workdir)
-    trim_table = _written(tables["trim"])
-    code = keep_code(trim_shifts(read_table(trim_table, ("balance", "input", "code"))),
-                     trim_code)
+    shifts, trim_table = trim_sweep(header, netlist, root, decoder, "blocks_trim", workdir)
+    code = keep_code(shifts, trim_code)
 
     # comparator and DAC blocks at the corner
     comparator_log = ngspice.run(

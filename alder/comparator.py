@@ -235,9 +235,10 @@ def decoder_bits(log, vdd=1.2):
     return table
 
 
-def decode_all(root, vdd=1.2):
-    """Runs the decoder deck in the bench's folder and returns its table."""
-    log = ngspice_run(decoder_deck(root, vdd), "trim_decoder")
+def decode_all(root, vdd=1.2, name="trim_decoder", workdir=None):
+    """Runs the decoder deck as NAME in WORKDIR (the bench's folder by
+    default) and returns its table."""
+    log = ngspice_run(decoder_deck(root, vdd), name, workdir)
     return decoder_bits(log, vdd)
 
 

@@ -2,13 +2,13 @@
 # ngspice.py : batch ngspice runs for the command benches
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(" + NUMBER + r")\s*$")
+ASSIGNMENT = re.compile(r"^\s*([^\s=]+)\s*=\s*(.*?)\s*$")
 
 # Lines that void a run. ngspice prints "Error" for syntax and solver faults and
 # still exits 0 in batch mode, so the log is read as well as the exit code.
@@ -77,16 +77,31 @@ def run(deck, name, workdir=None, timeout=1800, allowed=()):
     return log
 
 
-def figures(log, names=None):
-    """The 'name = number' lines of a log, as a dict (the last value wins)."""
+def number(name, text):
+    """TEXT as a finite number, or SimulationError naming NAME."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{name} = '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is {text}")
+    return value
+
+
+def figures(log, names):
+    """{name: value} of the 'name = value' lines that ngspice printed for
+    NAMES. Every name must appear exactly once with a finite number."""
+    wanted = set(names)
     found = {}
     for line in log.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    if names is not None:
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise SimulationError(f"log has no value for {', '.join(missing)}")
-        return {name: found[name] for name in names}
-    return found
+        match = ASSIGNMENT.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise SimulationError(f"{name} is printed twice")
+        found[name] = number(name, text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"log has no value for {', '.join(missing)}")
+    return {name: found[name] for name in names}

@@ -9,67 +9,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alder import ngspice                                      # noqa: E402
+from alder.blocks import TRIM_TEMP, TRIM_VDD, trim_sweep        # noqa: E402
 from alder.netlist import describe                             # noqa: E402
-from alder.comparator import (LINES, VCM, Comparator, at_condition,  # noqa: E402
-                              comparator_levels, decode_all)
+from alder.comparator import Comparator, decode_all            # noqa: E402
 from alder.trim import CODES, TrimError, trim, trim_range, trip_point  # noqa: E402
 
-TRIM_VDD = 1.2
-TRIM_TEMP = 27
 MEMORY_INPUT = 3e-3        # first evaluation of the memory check, either sign (V)
 MEMORY_RESET = 192e-9      # reset phase of the memory check, as in the ADC (s)
 MEMORY_STEP = 0.5e-9       # largest transient step of the memory check (s)
-DC_SPAN = 14e-3            # preamp DC sweep, either side of zero (V)
-DC_STEP = 0.25e-3
 RESOLUTION = 20e-6         # bisection bracket, a 75th of the trimmed-offset limit (V)
 HELD_BRACKET = 0.5e-3      # first half-width around the 27 C residual at the corner (V)
 MEMORY_RESOLUTION = 5e-6   # bisection bracket of the memory check, nominal only (V)
-
-
-# ------------------------------------------------------------------------------
-# Trim shift per code
-# ------------------------------------------------------------------------------
-# The shift per code is the preamp-plus-trim balance point from a DC sweep
-# with the latch in reset. The latch offset is the same at every code, so it
-# drops out of every difference taken here.
-
-def dc_deck(header, netlist, root, decoder):
-    lines = ["* alder trim shift per code"] + at_condition(header, TRIM_VDD, TRIM_TEMP)
-    lines += [netlist]
-    lines += comparator_levels(netlist, root)
-    # The operating point before each sweep needs gmin stepping, which on the
-    # extracted layout can leave a node between two rppd bars singular for
-    # a step. 1 Tohm on every node moves no shift by more than 0.1 uV.
-    lines += [".option rshunt=1e12"]
-    lines += [f"VSUP vdd 0 dc {TRIM_VDD}",
-              f"VTOPN topn 0 dc {VCM}",
-              f"VTOPP topp 0 dc {VCM}",
-              f"VCLK lck 0 dc {TRIM_VDD}"]
-    lines += [f"V{line} {line} 0 dc 0" for line in LINES]
-    lines += ["XDUT topp topn lck " + " ".join(LINES) + " comp vdd 0 alder_comparator",
-              ".control"]
-    for code in range(CODES):
-        lines += [f"alter v{line} dc={TRIM_VDD * bit}" for line, bit in decoder[code].items()]
-        lines += [f"dc vtopn {VCM - DC_SPAN:.6f} {VCM + DC_SPAN:.6f} {DC_STEP:.6f}",
-                  "let balance = v(xdut.outp) - v(xdut.outn)",
-                  f"meas dc crossing when balance=0",
-                  f"let shift = (crossing - {VCM}) * 1000",
-                  f"echo shift_{code} $&shift",
-                  "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def shifts_per_code(header, netlist, root, decoder):
-    log = ngspice.run(dc_deck(header, netlist, root, decoder), "trim_shift")
-    shifts = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].startswith("shift_"):
-            shifts[int(words[0][6:])] = float(words[1])
-    if sorted(shifts) != list(range(CODES)):
-        raise ngspice.SimulationError(f"trim shift found at {len(shifts)} of {CODES} codes")
-    return shifts
 
 
 # ------------------------------------------------------------------------------
@@ -84,7 +34,9 @@ def main():
     temp = float(ngspice.signoff_env("SIGNOFF_TEMP"))
 
     decoder = decode_all(root, TRIM_VDD)
-    shifts = shifts_per_code(header, netlist, root, decoder)
+    # The shift per code is the preamp-plus-trim balance point from a DC sweep
+    # with the latch in reset.
+    shifts, _ = trim_sweep(header, netlist, root, decoder, "trim_shift", workdir)
     span, step = trim_range(shifts)
     # The search takes its direction from the end codes, so a swapped trim
     # would pass every row; a higher code must raise the threshold.

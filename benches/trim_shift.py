@@ -6,13 +6,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from alder import ngspice                                      # noqa: E402
+from alder.blocks import TRIM_TEMP, TRIM_VDD, trim_sweep        # noqa: E402
 from alder.comparator import decode_all                        # noqa: E402
 from alder.netlist import describe                             # noqa: E402
 from alder.trim import CODES, TrimError, trim_range            # noqa: E402
-from offset import TRIM_TEMP, TRIM_VDD, shifts_per_code        # noqa: E402
 
 
 def main():
@@ -20,11 +19,11 @@ def main():
     process = ngspice.signoff_env("SIGNOFF_PROCESS")
     root = Path.cwd()
 
-    # Only the DC sweep of the offset bench runs here, at the trim condition
+    # Only the offset bench's DC sweep runs here, at the trim condition
     # with the corner's process, so the corner's supply and temperature do not
     # enter.
     decoder = decode_all(root, TRIM_VDD)
-    shifts = shifts_per_code(header, netlist, root, decoder)
+    shifts, _ = trim_sweep(header, netlist, root, decoder, "trim_shift")
     span, step = trim_range(shifts)
 
     print(describe(netlist))

@@ -20,8 +20,8 @@ plots: plot-trim plot-conversion plot-model
 # ------------------------------------------------------------------------------
 # Trim shift per code
 # ------------------------------------------------------------------------------
-# One DC sweep a code on the extracted comparator at each corner's process,
-# about 25 s for the three.
+# One nested DC sweep of preamp and trim on the extracted comparator at each
+# corner's process, about 13 s for the three.
 
 plot-trim: setup all
 	$(SIGNOFF) sim $(PLOT_CONFIG) trim_shift --corner tt,slow,fast -j 1 --out $(TRIM_OUT)

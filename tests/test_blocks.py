@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from alder import bench, blocks
+from alder import bench, blocks, ngspice
 from alder.comparator import LINES
 from alder.ngspice import SimulationError
 
@@ -192,12 +192,12 @@ def test_a_broken_log_fails(comparator, dac, message):
 def test_a_value_printed_twice_fails():
     log = (CASES / "blocks_comparator.log").read_text() + "preamp_gain = 9.0\n"
     with pytest.raises(SimulationError, match="twice"):
-        blocks.read_values(log, blocks.CORNER_VALUES)
+        ngspice.figures(log, blocks.CORNER_VALUES)
 
 
 def test_a_missing_log_fails():
     with pytest.raises(SimulationError):
-        blocks.read_values("", blocks.CORNER_VALUES)
+        ngspice.figures("", blocks.CORNER_VALUES)
 
 
 def test_a_short_table_row_fails():
