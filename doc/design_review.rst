@@ -341,7 +341,7 @@ with the change that followed.
      - 0.33 mV and 0.195 mV
    * - L1
      - .ci/run from a clean clone, under ``env -i`` with an empty HOME and Debian's own python3 (3.13) first on PATH
-     - passes: exit 0 in 23 min 56 s and 106.5 CPU-minutes on 8 cores (commit 98c6bb0); SIGNOFF PASS for alder, alder_comparator and alder_crossings; commit 37e7d9f gave the same figures in 25 min 20 s and 114.7 CPU-minutes. Commit 47c253d gave the same figures in 28 min 41 s and 126.9 CPU-minutes. The run before the model (commit 04d5c9b) took 21 min 00 s and 91.6 CPU-minutes
+     - passes: exit 0 in 27 min 09 s and 117.7 CPU-minutes on 8 cores (commit 4b5bda0); SIGNOFF PASS for alder, alder_comparator and alder_crossings. Earlier runs: 23 min 56 s and 106.5 CPU-minutes (98c6bb0), 25 min 20 s and 114.7 (37e7d9f), 28 min 41 s and 126.9 (47c253d); the run before the model (commit 04d5c9b) took 21 min 00 s and 91.6 CPU-minutes
      - CI green
    * - L2
      - ``signoff sim offset`` (20 samples at each of tt, slow and fast)

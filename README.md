@@ -31,7 +31,7 @@ instead of the inverted code.
 
 The table gives each row of the specification and the project's own rows
 with its worst figure over corners and samples, from the clean-clone CI run
-of commit 98c6bb0 (`signoff run signoff/alder.toml`, see Building and
+of commit 4b5bda0 (`signoff run signoff/alder.toml`, see Building and
 testing). The
 datasheet, section 5, gives every corner. The comparator rows run on the
 drawn comparator's extraction, the whole-ADC rows on the schematic, and the
@@ -85,30 +85,28 @@ Two commands do all the set-up on a fresh machine.
 | `make check`      | builds everything, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, side by side |
 
 CI runs .ci/run, which installs what it needs and calls `make check`.
-From a clean clone of commit 98c6bb0, under `env -i` with an empty HOME and
-Debian's own python3 first on PATH, it took 23 min 56 s on 8 cores and
-106.5 CPU-minutes (the user time of .ci/run; CI's budget is 200), and every
+From a clean clone of commit 4b5bda0, under `env -i` with an empty HOME and
+Debian's own python3 first on PATH, it took 27 min 09 s on 8 cores and
+117.7 CPU-minutes (the user time of .ci/run; CI's budget is 200), and every
 configuration ended with SIGNOFF PASS. The configurations ran side by side:
 
 | Configuration    | CPU (user)  | Wall         |
 |------------------|-------------|--------------|
-| alder            | 98.3 min    | 23 min 19 s  |
-| alder_comparator | 1.8 min     | 1 min 37 s   |
-| alder_crossings  | 5.6 min     | 2 min 01 s   |
+| alder            | 108.8 min   | 26 min 22 s  |
+| alder_comparator | 2.0 min     | 1 min 48 s   |
+| alder_crossings  | 6.0 min     | 2 min 13 s   |
 
-A second clean-clone run, of commit 37e7d9f after a refactor that leaves
-every deck unchanged, printed the same figures in every row and took
-25 min 20 s and 114.7 CPU-minutes (alder 105.4, alder_comparator 2.1,
-alder_crossings 6.4), every configuration again ending with SIGNOFF PASS.
-A third, of commit 47c253d, which changes only the logic and flow benches'
-reading of the register's summary line, again printed the same figures in
-every row of the results table and took 28 min 41 s and 126.9 CPU-minutes
-(alder 116.8, alder_comparator 2.2, alder_crossings 6.9), every
-configuration ending with SIGNOFF PASS.
+Earlier clean-clone runs took 23 min 56 s and
+106.5 CPU-minutes (commit 98c6bb0), 25 min 20 s and 114.7 CPU-minutes
+(37e7d9f) and 28 min 41 s and 126.9 CPU-minutes (47c253d). Commit 4b5bda0
+moved the offset bench onto the model's trim sweep, one nested DC sweep in
+place of one sweep a code, which changed one figure of the results table:
+trim_step at slow, 0.672 to 0.6721 mV.
 
 The model's bench ran 60 times for the sndr and dnl rows and 60 more under
-the planted DAC fault, each run about 4.3 s of block simulations and 0.4 s
-of model, by the times that the runs print (about 9.4 minutes in all).
+the planted DAC fault, each run about 5.4 s of block simulations and 0.6 s
+of model in the CI run of commit 4b5bda0, by the times that the runs print
+(about 12 minutes in all).
 
 Runs outside CI are make targets, and their results are kept in the
 datasheet and the design review: `make layout`, `make plots`,
