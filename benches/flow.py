@@ -33,6 +33,11 @@ CODES = 1024
 GATE_SUMMARY = re.compile(
     r"^alder_digital gate bench: (\d+) conversions, (\d+) checks, (\d+) failed$", re.M)
 
+# Icarus 12 leaves the kit's flip-flops at x, because it does not drive the
+# delayed clock and data of their timing checks.
+ICARUS_MAJOR = 13
+ICARUS_VERSION = re.compile(r"^Icarus Verilog version (\d+)\.", re.M)
+
 POWER_KEYS = ("annotated_pins", "unannotated_pins", "internal_w", "switching_w",
               "leakage_w", "total_w")
 POWER_LINE = re.compile(r"^alder_power (\w+) (\w+) (\S+)$", re.M)
@@ -126,9 +131,21 @@ def run(command, log_path, cwd, environment=None):
     return log_path.read_text()
 
 
+def icarus_major(text):
+    """Major version from the first line of iverilog -V."""
+    match = ICARUS_VERSION.search(text)
+    if not match:
+        raise FlowError("iverilog -V printed no version")
+    return int(match.group(1))
+
+
 # Icarus prints a 'sorry' for every conditional edge path in the kit's specify
 # blocks and then ignores them. Their delays are all zero, so nothing is lost.
 def gate_level_run(work, netlist, models, vcd):
+    version = run(["iverilog", "-V"], work / "iverilog_version.log", work)
+    if icarus_major(version) < ICARUS_MAJOR:
+        raise FlowError(f"the iverilog first on PATH is older than {ICARUS_MAJOR}, "
+                        "which leaves the kit's flip-flops at x")
     image = work / "alder_digital_gate_tb.vvp"
     sources = [str(models / name) for name in CELL_MODELS] + [str(netlist),
                                                                str(ROOT / GATE_BENCH)]

@@ -141,6 +141,21 @@ and the fix that was taken.
    the other way round would pass every row. The offset bench now fails
    unless the threshold rises from code 0 to code 31.
 
+2.10 Trim line drivers misconnected
+   The decoder's lines reached the trim switches straight from its XSPICE
+   bridges, an ideal driver on an analog block. A kit buffer (sg13g2_buf_1)
+   now drives each line, as on the register's lines. The first cut put all
+   62 buffers in one subcircuit of 126 ports, and every buffer output then
+   sat near 2 mV whatever its input, so the trim shorted both preamp outputs
+   and the trip point at code 16 read 0.0003 mV instead of about 0.33 mV
+   (``signoff sim signoff/alder.toml decision --corner tt``). ngspice gives
+   no message. A test deck of buffers in one subcircuit worked with 45
+   buffers (92 ports) and failed from 50 (102 ports). The buffers now sit in
+   a bank of 31 (64 ports) that the decoded comparator instances twice, one
+   for TH and one for THB, and tests/test_gen_decoder.py keeps every
+   generated subcircuit under 100 ports. The same run then read the trip
+   point at 0.3298 mV and a decision time of 2.95 ns at tt.
+
 3 Whole converter
 -----------------
 
@@ -302,6 +317,19 @@ and the fix that was taken.
    --corner tt``). The figure is in mV and is that small because the
    bisection resolves 20 uV, so the adc_trim bench lists it in
    ``as_printed``.
+
+4.4 Gate-level run on Debian's Icarus
+   In the review of the specification's landing, with Debian's own tools
+   first on PATH, the flow bench exited 1 under Icarus 12 and six rows gave
+   no value. Icarus 12 compiles the kit's cell models with a 'sorry' for
+   each conditional edge path, but it does not drive the delayed clock and
+   data nets of the cells' timing checks, which the flip-flops' primitives
+   read. Compiling with
+   ``-gno-specify`` does not help: a sg13g2_dfrbp_1 alone in Icarus 12 read
+   x after a clock edge with and without it, and 1 and 0 in Icarus 13.
+   .ci/run now puts the first Icarus of version 13 or later on PATH ahead of
+   the others and stops when there is none, and the flow bench fails with
+   that reason on an older one.
 
 5 Comparator layout
 -------------------

@@ -175,9 +175,11 @@ def test_bad_power_report_fails(log):
 # Command bench
 # ------------------------------------------------------------------------------
 
-def fake_flow(power_log):
+def fake_flow(power_log, icarus="Icarus Verilog version 13.0 (stable) (v13_0)\n"):
     """A stand-in for run() that answers each step of main() with a stored log."""
     def fake_run(command, log_path, cwd, environment=None):
+        if command == ["iverilog", "-V"]:
+            return icarus
         if command[0] == "make":
             logs = Path(cwd) / "orfs" / "logs" / "ihp-sg13g2" / "alder_digital" / "base"
             logs.mkdir(parents=True)
@@ -210,6 +212,16 @@ def test_figures_are_printed(monkeypatch, tmp_path, capsys):
                      "gate_level_failures = 0", "logic_power_uw = 5.464"]
 
 
+def test_old_icarus_exits_nonzero(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs_home"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setattr(flow, "run", fake_flow(case("flow_power_typ.log"),
+                                               "Icarus Verilog version 12.0 (stable) ()\n"))
+    assert flow.main() != 0
+    assert "gate_level_failures" not in capsys.readouterr().out
+
+
 def test_missing_power_section_exits_nonzero(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs_home"))
@@ -240,3 +252,21 @@ def test_failing_flow_exits_nonzero(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(flow, "run", failing_make)
     assert flow.main() != 0
     assert "=" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Icarus version
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, major", [
+    ("Icarus Verilog version 13.0 (stable) (v13_0)\n", 13),
+    ("Icarus Verilog version 12.0 (stable) ()\n", 12),
+])
+def test_icarus_version_is_read(text, major):
+    assert flow.icarus_major(text) == major
+
+
+@pytest.mark.parametrize("text", ["", "iverilog: command not found\n", "Icarus Verilog version x\n"])
+def test_missing_icarus_version_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.icarus_major(text)

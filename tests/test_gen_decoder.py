@@ -43,6 +43,25 @@ def test_output_on_an_input_net_gets_its_own_buffer():
     assert "ABTH16 n6 dTH16 decoder_buffer" in text
 
 
+def test_drivers_are_kit_buffers_in_banks_of_31():
+    text = gen_decoder.netlist(design({}))
+    body = text[text.index(".subckt alder_trim_drivers"):]
+    assert "XB1 L1 DL1 VDD VSS sg13g2_buf_1" in body
+    assert "XB31 L31 DL31 VDD VSS sg13g2_buf_1" in body
+    assert "XB32" not in body
+    assert body.count("sg13g2_buf_1") == 31
+
+
+def test_every_subcircuit_stays_under_100_ports():
+    # ngspice misconnects a subcircuit of more than about 100 ports without
+    # a message.
+    text = gen_decoder.netlist(design({}))
+    headers = re.findall(r"^\.subckt (\S+)((?:\s*\n\+[^\n]*)*)", text, re.M)
+    assert [name for name, _ in headers] == ["alder_trim_decoder", "alder_trim_drivers"]
+    for name, ports in headers:
+        assert len(ports.replace("+", " ").split()) < 100, name
+
+
 @pytest.mark.parametrize("broken", [
     {"modules": {}},
     design({"a": {"type": "$_DFF_P_", "connections": {"C": [2], "D": [3], "Q": [10]}}}),
