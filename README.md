@@ -69,13 +69,29 @@ stands in (kit_deck_rules).
 
 ## Building and testing
 
-The project needs ngspice (with libngspice), xschem, Magic, Netgen,
-Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts, the IHP SG13G2 PDK
-under PDK_ROOT and `signoff`, the sign-off command installed on the design
-machines. Python packages (numpy, matplotlib, pytest, KLayout's module) come
-from requirements.txt into a virtual environment under build/venv. Only a
+The project needs the tools below, the IHP SG13G2 PDK under PDK_ROOT and
+`signoff`, the sign-off command installed on the design machines. Only a
 last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list.
+that everything that failed is on the pending list. The versions are those
+of the machine that ran CI.
+
+| Tool                             | Version                                    |
+|----------------------------------|--------------------------------------------|
+| ngspice, libngspice              | 45                                         |
+| xschem                           | 3.4.7                                      |
+| Magic                            | 8.3.629                                    |
+| Netgen                           | 1.5.321                                    |
+| KLayout (Python module)          | 0.30.14                                    |
+| Verilator                        | 5.046                                      |
+| Icarus Verilog                   | 13.0 (12 leaves the kit's flip-flops at x) |
+| Yosys                            | 0.69                                       |
+| OpenROAD (OpenROAD-flow-scripts) | 26Q2                                       |
+| signoff                          | 1.6c                                       |
+| Python                           | 3.11 (pyenv) and 3.13 (Debian)             |
+
+Python packages (numpy, matplotlib, pytest, KLayout's module) come from
+requirements.txt into a virtual environment under build/venv. .ci/run puts
+the first Icarus of version 13 or later on PATH ahead of the others.
 
 Two commands do all the set-up on a fresh machine.
 
