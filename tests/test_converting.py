@@ -1,0 +1,215 @@
+# ==============================================================================
+# test_converting.py : thresholds read through synthetic conversions
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alder import bench, converting
+from alder.ngspice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+VDD = 1.2
+GAIN = 8.7
+REST = 0.33e-3
+STEP = 0.5e-9
+
+# ------------------------------------------------------------------------------
+# Ideal register
+# ------------------------------------------------------------------------------
+
+
+def test_code_991_decisions():
+    trials = converting.ideal_conversion(991)
+    assert [trial.bit for trial in trials] == [1, 1, 1, 1, 0, 1, 1, 1, 1, 1]
+    assert [trial.code for trial in trials][:5] == [512, 768, 896, 960, 992]
+    assert trials[0].residue == pytest.approx(479.5 * converting.LSB)
+    assert trials[4].residue == pytest.approx(-0.5 * converting.LSB)
+    assert trials[-1].residue == pytest.approx(0.5 * converting.LSB)
+
+
+def test_code_31_decisions():
+    trials = converting.ideal_conversion(31)
+    assert [trial.bit for trial in trials] == [0, 0, 0, 0, 0, 1, 1, 1, 1, 1]
+    assert trials[0].residue == pytest.approx(-480.5 * converting.LSB)
+    assert trials[-1].residue == pytest.approx(0.5 * converting.LSB)
+
+
+def test_code_512_ends_on_zero():
+    assert converting.ideal_conversion(512)[-1].bit == 0
+
+
+@pytest.mark.parametrize("code", [-1, 1024, 3.5, True])
+def test_code_outside_range_fails(code):
+    with pytest.raises(ValueError):
+        converting.ideal_conversion(code)
+
+
+@pytest.mark.parametrize("stride", [1, 2, 3, 10])
+def test_every_decision_is_read_once_at_its_own_sign(stride):
+    cycles = converting.schedule(REST, stride=stride)
+    read = {}
+    for cycle in cycles:
+        if cycle.role not in ("decide", "real"):
+            continue
+        trial = converting.ideal_conversion(cycle.conversion)[cycle.decision - 1]
+        assert cycle.late == pytest.approx(converting.TOP_SHARE * trial.residue)
+        if cycle.role == "real":
+            assert cycle.probe == cycle.late
+            continue
+        assert (cycle.probe > REST) == bool(trial.bit)
+        assert abs(cycle.probe - REST) == pytest.approx(converting.PROBE)
+        read.setdefault(cycle.conversion, []).append(cycle.decision)
+    assert {code: sorted(numbers) for code, numbers in read.items()} == \
+        {991: list(range(1, 11)), 31: list(range(1, 11))}
+
+
+@pytest.mark.parametrize("stride", [2, 3])
+def test_decisions_before_a_read_one_run_at_their_residue(stride):
+    cycles = converting.schedule(REST, stride=stride)
+    for number, cycle in enumerate(cycles):
+        if cycle.role != "decide":
+            continue
+        for back in range(1, min(stride, cycle.decision)):
+            before = cycles[number - back]
+            assert before.role == "real" and before.decision == cycle.decision - back
+
+
+# ------------------------------------------------------------------------------
+# Synthetic runs
+# ------------------------------------------------------------------------------
+
+def synthetic(cycles, planted, gain=GAIN, rest=REST):
+    """Time, LCK, plate differential and preamp output of a comparator whose
+    threshold is REST plus PLANTED[(conversion, decision)] through that cycle,
+    and whose output is GAIN times the input above the threshold."""
+    period = bench.PERIOD
+    time = np.arange(0, len(cycles) * period, STEP)
+    clock = converting.clock_points(len(cycles), VDD)
+    lck = np.interp(time, *zip(*clock))
+    vin = np.interp(time, *zip(*converting.input_points(cycles)))
+    threshold = np.full_like(time, rest)
+    for number, cycle in enumerate(cycles):
+        shift = planted.get((cycle.conversion, cycle.decision), 0.0) \
+            if cycle.role == "decide" else 0.0
+        inside = (time >= number * period) & (time < (number + 1) * period)
+        threshold[inside] += shift
+    return time, lck, vin, gain * (vin - threshold)
+
+
+PLANTED = {(991, 5): 2.2e-3, (991, 2): -0.7e-3, (31, 1): -1.5e-3, (31, 10): 0.05e-3}
+
+
+@pytest.mark.parametrize("stride", [1, 3])
+def test_planted_shifts_read_back(stride):
+    cycles = converting.schedule(REST, stride=stride)
+    reading = converting.read(*synthetic(cycles, PLANTED), VDD, cycles)
+    assert reading.gain == pytest.approx(GAIN, rel=1e-4)
+    assert reading.rest == pytest.approx(REST, abs=1e-7)
+    assert sorted(reading.shifts) == [31, 991]
+    for code, values in reading.shifts.items():
+        for decision, value in enumerate(values, start=1):
+            assert value == pytest.approx(PLANTED.get((code, decision), 0.0), abs=2e-6)
+
+
+def test_worst_is_the_largest_magnitude_with_its_sign():
+    cycles = converting.schedule(REST)
+    reading = converting.read(*synthetic(cycles, PLANTED), VDD, cycles)
+    shift, code, decision = converting.worst(reading.shifts)
+    assert (code, decision) == (991, 5)
+    assert shift == pytest.approx(2.2e-3, abs=2e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-3, -0.5e-3), (-0.5e-3, 0.3e-3)])
+def test_worst_in_either_order(first, second):
+    shifts = {991: [0.0] * 9 + [first], 31: [second] + [0.0] * 9}
+    assert converting.worst(shifts)[0] == -0.5e-3
+
+
+def test_negative_shift_reads_negative():
+    cycles = converting.schedule(REST)
+    reading = converting.read(*synthetic(cycles, {(31, 3): -2.0e-3}), VDD, cycles)
+    assert reading.shifts[31][2] == pytest.approx(-2.0e-3, abs=2e-6)
+    assert converting.worst(reading.shifts)[0] == pytest.approx(-2.0e-3, abs=2e-6)
+
+
+@pytest.mark.parametrize("gain", [4.35, 17.4])
+def test_gain_follows_the_output(gain):
+    cycles = converting.schedule(REST)
+    reading = converting.read(*synthetic(cycles, PLANTED, gain=gain), VDD, cycles)
+    assert reading.gain == pytest.approx(gain, rel=1e-4)
+    assert reading.shifts[991][4] == pytest.approx(2.2e-3, abs=2e-6)
+
+
+def test_inverted_output_fails():
+    cycles = converting.schedule(REST)
+    time, lck, vin, vout = synthetic(cycles, PLANTED)
+    with pytest.raises(SimulationError, match="gain"):
+        converting.read(time, lck, vin, -vout, VDD, cycles)
+
+
+# ------------------------------------------------------------------------------
+# Missing or garbled runs
+# ------------------------------------------------------------------------------
+
+def test_run_cut_short_fails():
+    cycles = converting.schedule(REST)
+    time, lck, vin, vout = synthetic(cycles, PLANTED)
+    keep = time < (len(cycles) - 3) * bench.PERIOD
+    with pytest.raises(SimulationError, match="falling LCK edges"):
+        converting.read(time[keep], lck[keep], vin[keep], vout[keep], VDD, cycles)
+
+
+def test_conversion_with_nine_decisions_fails():
+    cycles = converting.schedule(REST)
+    short = cycles[:-1]
+    time, lck, vin, vout = synthetic(short, PLANTED)
+    with pytest.raises(SimulationError, match="9 of 10"):
+        converting.read(time, lck, vin, vout, VDD, short)
+
+
+def test_nan_fails():
+    cycles = converting.schedule(REST)
+    time, lck, vin, vout = synthetic(cycles, PLANTED)
+    vout[len(vout) // 2] = np.nan
+    with pytest.raises(SimulationError, match="not finite"):
+        converting.read(time, lck, vin, vout, VDD, cycles)
+
+
+def test_unequal_lengths_fail():
+    cycles = converting.schedule(REST)
+    time, lck, vin, vout = synthetic(cycles, PLANTED)
+    with pytest.raises(SimulationError, match="unequal"):
+        converting.read(time, lck, vin, vout[:-1], VDD, cycles)
+
+
+def test_plates_off_schedule_fail():
+    cycles = converting.schedule(REST)
+    time, lck, vin, vout = synthetic(cycles, PLANTED)
+    with pytest.raises(SimulationError, match="at the plates"):
+        converting.read(time, lck, vin + 0.5e-3, vout, VDD, cycles)
+
+
+def test_clock_out_of_place_fails():
+    cycles = converting.schedule(REST)
+    time, lck, vin, vout = synthetic(cycles, PLANTED)
+    with pytest.raises(SimulationError, match="LCK edge"):
+        converting.read(time + bench.PERIOD / 4, lck, vin, vout, VDD, cycles)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(SimulationError, match="vout"):
+        converting.read_data(CASES / "converting_missing.data")
+
+
+def test_nan_in_data_file_fails():
+    with pytest.raises(SimulationError, match="nan"):
+        converting.read_data(CASES / "converting_nan.data")
+
+
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(SimulationError, match="wrote no"):
+        converting.read_data(tmp_path / "converting_31.data")
