@@ -19,13 +19,13 @@ from alder.ngspice import SimulationError
 
 BITS            = 10
 LSB             = 2.0 / 2 ** BITS      # V, differential
-TOP_SHARE       = 0.953                # Cs / (Cs + Cp), top-plate differential per volt of residue
+TOP_SHARE       = 0.953                # k = Cs / (Cs + Cp), design review V3
 CONVERSIONS     = (991, 31)            # read, in this order
 LEAD            = 31                   # unread conversion ahead of them
 WARM_CYCLES     = 2
 REST_SIGNS      = (1, -1, 1, -1)
 TRACK_CYCLES    = 3
-STRIDE          = 2                    # copies of each conversion, every STRIDE-th decision read
+STRIDE          = 5                    # copies of each conversion, every STRIDE-th decision read
 
 HOLD            = 20e-9                # probe level held after a falling edge (s)
 PROBE           = 1e-3                 # probe level either side of the rest threshold (V)
@@ -96,15 +96,16 @@ def _conversion_cycles(code, rest, probed=()):
 
 def schedule(rest, conversions=CONVERSIONS, lead=LEAD, stride=STRIDE):
     """Cycles of one transient around a rest threshold REST (V): warm-up and
-    rest cycles at REST +- PROBE, an unread lead conversion, then each read
-    conversion twice, with its odd decisions read and then its even ones,
-    the signs alternating.
+    rest cycles at REST +- PROBE, an unread lead conversion, then STRIDE
+    copies of each read conversion, the signs alternating. Copy k reads
+    decisions k + 1, k + 1 + STRIDE and so on.
 
     A read decision's plates sit at the probe level of its own sign from its
-    rising LCK edge to HOLD after its falling edge, so the preamp has settled
-    from the last residue when the latch fires, and at its residue for the
-    rest of the evaluation. Every other decision runs at its residue
-    throughout, so the decision before a read one keeps its whole history."""
+    rising LCK edge to HOLD after its falling edge, and at its residue for the
+    rest of the evaluation. It is the decision of a code whose residue there
+    lies near the threshold. Every other decision runs at its residue
+    throughout, so the STRIDE - 1 decisions before a read one keep their
+    whole history."""
     cycles = [Cycle("warm", rest + PROBE, rest + PROBE) for _ in range(WARM_CYCLES)]
     cycles += [Cycle("rest", rest + sign * PROBE, rest + sign * PROBE) for sign in REST_SIGNS]
     if lead is not None:

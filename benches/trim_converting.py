@@ -57,7 +57,7 @@ def main():
           f"{converting.WARM_CYCLES} warm-up and {len(converting.REST_SIGNS)} rest cycles, "
           f"conversion {converting.LEAD} unread, then conversions "
           + " and ".join(str(code) for code in converting.CONVERSIONS)
-          + " with their odd decisions read, and again with their even ones")
+          + f", each {converting.STRIDE} times with every {converting.STRIDE}th decision read")
     print(f"A read decision's plates sit at the rest threshold +-{converting.PROBE * 1e3:g} mV "
           f"(its own sign) from its rising LCK edge to {converting.HOLD * 1e9:g} ns after "
           "its falling edge, and at its residue for the rest of the evaluation; every other "

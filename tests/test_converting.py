@@ -78,6 +78,32 @@ def test_decisions_before_a_read_one_run_at_their_residue(stride):
             assert before.role == "real" and before.decision == cycle.decision - back
 
 
+def test_clock_at_the_converter_rate():
+    points = converting.clock_points(3, VDD)
+    falls = [t for (t, v), (_, after) in zip(points, points[1:]) if v == VDD and after == 0.0]
+    rises = [t for (t, v), (_, after) in zip(points, points[1:]) if v == 0.0 and after == VDD]
+    assert falls == pytest.approx([bench.PERIOD * (n + 0.5) for n in range(3)])
+    assert rises == pytest.approx([bench.PERIOD * (n + 1) for n in range(2)])
+    assert points[0] == (0.0, VDD)
+    edges = [later[0] - earlier[0] for earlier, later in zip(points, points[1:])
+             if earlier[1] != later[1]]
+    assert edges == pytest.approx([bench.EDGE_TIME] * 5)
+
+
+def test_probe_spans_the_high_phase_and_the_hold():
+    cycles = converting.schedule(REST)
+    times, values = zip(*converting.input_points(cycles))
+    for number, cycle in enumerate(cycles):
+        if cycle.role != "decide":
+            continue
+        start = number * bench.PERIOD
+        fall = start + bench.PERIOD / 2
+        for moment in (start + 2e-9, fall, fall + converting.HOLD - 1e-9):
+            assert np.interp(moment, times, values) == pytest.approx(cycle.probe)
+        after = fall + converting.HOLD + 2e-9
+        assert np.interp(after, times, values) == pytest.approx(cycle.late)
+
+
 # ------------------------------------------------------------------------------
 # Synthetic runs
 # ------------------------------------------------------------------------------
