@@ -36,6 +36,8 @@ def main():
     vdd = float(ngspice.signoff_env("SIGNOFF_VDD"))
     temp = float(ngspice.signoff_env("SIGNOFF_TEMP"))
 
+    # The DC balance point only centres the probe levels. Each transient's
+    # own rest cycles give the reference threshold and gain.
     decoder = decode_all(root, TRIM_VDD)
     rest = rest_thresholds(header, netlist, root, vdd, temp, decoder, workdir)
 
