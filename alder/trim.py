@@ -166,3 +166,81 @@ def trim_range(shifts, codes=CODES):
     step = max(abs(shifts[code + 1] - shifts[code]) for code in range(codes - 1))
     return span, step
 
+
+
+# ------------------------------------------------------------------------------
+# Step through the ports
+# ------------------------------------------------------------------------------
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TrimError(f"{name} is {value!r}, not a finite number")
+    return float(value)
+
+
+def array_gain(sides):
+    """Mean of Cs / (Cs + Cp) over the DAC sides, each given as (unit
+    capacitances, top-plate parasitic) in farads. Cs is the whole array,
+    the dummy included, as the top plate sees it."""
+    if not sides:
+        raise TrimError("no DAC side to take the array gain from")
+    gains = []
+    for caps, parasitic in sides:
+        caps = [_finite("an array capacitance", value) for value in caps]
+        parasitic = _finite("the top-plate parasitic", parasitic)
+        if not caps or min(caps) <= 0 or parasitic < 0:
+            raise TrimError("array capacitances must be positive and the parasitic not negative")
+        array = sum(caps)
+        gains.append(array / (array + parasitic))
+    return sum(gains) / len(gains)
+
+
+def value_at_boundary(points, boundary):
+    """A value read with each decision of one code, {input: (decision,
+    value)}, interpolated linearly at BOUNDARY between the nearest inputs
+    on either side of it, which must decide differently."""
+    if not isinstance(points, dict) or not points:
+        raise TrimError("no decisions to read the boundary from")
+    boundary = _finite("the boundary", boundary)
+    below = [volts for volts in points if volts <= boundary]
+    above = [volts for volts in points if volts > boundary]
+    if not below or not above:
+        raise TrimError(f"the decisions do not bracket {boundary * 1e3:.4f} mV")
+    low, high = max(below), min(above)
+    (low_decision, low_value), (high_decision, high_value) = points[low], points[high]
+    if low_decision not in (0, 1) or high_decision not in (0, 1):
+        raise TrimError(f"decisions {low_decision!r} and {high_decision!r} are not 0 or 1")
+    if low_decision == high_decision:
+        raise TrimError(f"inputs {low * 1e3:.4f} and {high * 1e3:.4f} mV both decide "
+                        f"{low_decision}, so no boundary lies between them")
+    low_value = _finite("the value below the boundary", low_value)
+    high_value = _finite("the value above the boundary", high_value)
+    share = (boundary - low) / (high - low)
+    return low_value + share * (high_value - low_value)
+
+
+def step_error_pct(port_step, pin_step, gain):
+    """100 x |port step / (pin step / gain) - 1|, where the array divides the
+    pin step by GAIN on its way to the ports. A pin step of the other sign
+    reads more than 100 %."""
+    port_step = _finite("the port step", port_step)
+    pin_step = _finite("the pin step", pin_step)
+    gain = _finite("the array gain", gain)
+    if pin_step == 0 or not 0 < gain <= 1:
+        raise TrimError(f"pin step {pin_step!r} and array gain {gain!r} cannot divide")
+    return 100 * abs(port_step * gain / pin_step - 1)
+
+
+def bracket_steps(result, plates, input_offset=0.0):
+    """(port step, pin step) from the lower bracketing code of RESULT to the
+    higher. PLATES {code: {input: (decision, value)}} holds the value read
+    at the comparator's pins with each decision of the trim, and the pin
+    step is taken between those values at the two codes' boundaries."""
+    low, high = result.bracket
+    port = result.residuals[high] - result.residuals[low]
+    pins = {}
+    for code in (low, high):
+        if code not in plates:
+            raise TrimError(f"no pin values were read at code {code}")
+        pins[code] = value_at_boundary(plates[code], input_offset + result.residuals[code])
+    return port, pins[high] - pins[low]
