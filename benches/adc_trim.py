@@ -11,6 +11,13 @@
 # reads slice 9's line, with slice 8's line high to show that the second
 # trial has begun. The same sample's bare comparator is trimmed first, as the
 # adc bench does, for comparison.
+#
+# Each decision also reads the top plates just before the latch edge of that
+# first trial. At the port boundary of a code they hold the converter's own
+# comparator at its trip point, so the step between the bracketing codes can
+# be taken at the comparator's pins with the converter's mismatch draws. The
+# bare comparator's deck draws other values (design notes, section 3.5), and
+# its step is printed beside it.
 
 import sys
 from pathlib import Path
@@ -19,7 +26,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import adc as whole                                            # noqa: E402
-from alder import adc, bench, ngspice, trim                     # noqa: E402
+from alder import adc, bench, blocks, ngspice, trim             # noqa: E402
 from alder.comparator import trim_comparator                    # noqa: E402
 
 PORT_RESOLUTION = 20e-6    # bisection bracket at the ports (V), a hundredth of an LSB
@@ -44,19 +51,25 @@ class PortDecisions:
         self.vdd, self.vref = vdd, vref
         decision_edge = whole.FIRST_SAMPLE_EDGE + 1
         self.read_at = whole.edge_time(decision_edge) + READ_AFTER * bench.PERIOD
+        self.plates_at = (whole.edge_time(whole.FIRST_SAMPLE_EDGE) + bench.PERIOD / 2
+                          - whole.DECISION_LEAD)
         self.stop = self.read_at + 2e-9
         self.runs = 0
+        self.plates = {}
 
     def decide(self, code, vd):
         inputs = (f"DC {bench.INPUT_CM + vd / 2:.9f}", f"DC {bench.INPUT_CM - vd / 2:.9f}")
         control = (f"meas tran msb_level find v(b9_l) at={self.read_at:.9e}\n"
-                   f"meas tran trial_level find v(b8_l) at={self.read_at:.9e}")
+                   f"meas tran trial_level find v(b8_l) at={self.read_at:.9e}\n"
+                   "let plates = v(xadc.topn) - v(xadc.topp)\n"
+                   f"meas tran plate_difference find plates at={self.plates_at:.9e}")
         text = whole.deck(self.header, self.netlist, self.vdd, self.vref, code, self.stop,
                           inputs=inputs, control=control, title="one DC input from reset",
-                          traces=("clk", "rst_n", "sample_l", "b9_l", "b8_l"),
+                          traces=("clk", "rst_n", "sample_l", "b9_l", "b8_l",
+                                  "xadc.topp", "xadc.topn"),
                           from_op=True)
         log = ngspice.run(text, "port_decision")
-        levels = ngspice.figures(log, ("msb_level", "trial_level"))
+        levels = ngspice.figures(log, ("msb_level", "trial_level", "plate_difference"))
         self.runs += 1
         if adc.rail_share(levels["trial_level"], self.vdd) != 1:
             raise ngspice.SimulationError(
@@ -67,7 +80,24 @@ class PortDecisions:
             raise ngspice.SimulationError(
                 f"slice 9 reads {levels['msb_level']:.3f} V at code {code}, "
                 f"{vd * 1e3:.4f} mV: not settled")
+        self.plates.setdefault(code, {})[vd] = (decision, levels["plate_difference"])
         return decision
+
+
+# ------------------------------------------------------------------------------
+# Step between the bracketing codes
+# ------------------------------------------------------------------------------
+
+def bare_trip_points(comparator, bare, codes):
+    """Trip points of the bare comparator at CODES, from its trim where it
+    bisected them."""
+    trips = {}
+    for code in codes:
+        if code in bare.residuals:
+            trips[code] = bare.residuals[code]
+        else:
+            trips[code], _ = trim.trip_point(comparator.decide, code)
+    return trips
 
 
 # ------------------------------------------------------------------------------
@@ -77,6 +107,7 @@ class PortDecisions:
 def main():
     vdd = float(ngspice.signoff_env("SIGNOFF_VDD"))
     vref = float(ngspice.signoff_env("SIGNOFF_VREF"))
+    temp = float(ngspice.signoff_env("SIGNOFF_TEMP"))
     header, netlist = ngspice.header_and_netlist()
     if not whole.LIBRARY.is_file():
         raise ngspice.SimulationError(f"missing {whole.LIBRARY}; run make first")
@@ -93,6 +124,16 @@ def main():
         boundary, _ = trim.trip_point(ports.decide, bare.code, half_lsb, PORT_RESOLUTION)
         bare_residual = boundary - half_lsb
 
+    # Step at the ports and at the comparator's pins
+    port_step, pin_step = trim.bracket_steps(result, ports.plates, half_lsb)
+    bare_trips = bare_trip_points(comparator, bare, (low, high))
+    bare_step = bare_trips[high] - bare_trips[low]
+    parameters = blocks.measure(header, netlist, whole.ROOT, vdd, temp, vref,
+                                trim_code=result.code, workdir=ngspice.run_dir())
+    gain = trim.array_gain([(parameters.cap_p, parameters.parasitic_p),
+                            (parameters.cap_n, parameters.parasitic_n)])
+    step_error = trim.step_error_pct(port_step, pin_step, gain)
+
     print("adc_trim: figures are from the schematic (transistor-level analog "
           "blocks, register co-simulated)")
     print(f"adc_trim: trim through the ports at Vd = +LSB/2 = {half_lsb * 1e3:.4f} mV")
@@ -105,9 +146,22 @@ def main():
     print(f"port_residual_high_mv = {result.residuals[high] * 1e3:.4f}")
     print(f"port_offset_mv = {abs(result.residuals[result.code]) * 1e3:.4f}")
     print(f"bare_code_port_offset_mv = {abs(bare_residual) * 1e3:.4f}")
+    print(f"port_step_mv = {port_step * 1e3:.4f}")
+    print(f"pin_step_mv = {pin_step * 1e3:.4f}")
+    print(f"bare_step_mv = {bare_step * 1e3:.4f}")
+    print(f"array_gain = {gain:.5f}")
+    print(f"port_step_error_pct = {step_error:.3f}")
+    print(f"bare_step_error_pct = {trim.step_error_pct(port_step, bare_step, gain):.3f}")
     print(f"port_decisions = {ports.runs}")
     print(f"comparator_decisions = {comparator.runs}")
     print(f"adc_trim: {PortDecisions.START}")
+    print("adc_trim: the pin step is TOPN - TOPP of the converter's own comparator "
+          f"{whole.DECISION_LEAD * 1e9:.0f} ns before the first trial's latch edge, "
+          "interpolated at each bracketing code's port boundary (schematic)")
+    print("adc_trim: the bare step is the bare comparator's trip points at the same codes, "
+          "from a deck of its own with other mismatch draws (schematic)")
+    print(f"adc_trim: the array gain is Cs / (Cs + Cp) of the DAC and comparator block runs "
+          f"at this corner ({parameters.netlist_kind} comparator), mean of both sides")
     return 0
 
 
