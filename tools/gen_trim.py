@@ -2,21 +2,21 @@
 # ==============================================================================
 # gen_trim.py : types the unary offset trim schematic and symbol
 # ==============================================================================
-# Every trim unit is its own instance, so each draws its own mismatch. Only the
-# reference, the replica and the dummies use m, which the kit's MOS models
-# scale correctly. The layout's dummies have every terminal on a rail, which
-# LVS drops, so they are not in the schematic.
+# Every trim unit is its own set of instances, so each draws its own mismatch.
+# A unit is the preamp tail's own cell, four in series by four in parallel:
+# the m=4 on each series device is the kit's MOS, which scales its mismatch.
+# The layout's dummies have every terminal on a rail, which LVS drops, so
+# they are not in the schematic.
 
 import argparse
 from pathlib import Path
 
 UNITS = 31                  # one unit a trim code step
-REFERENCE_CELLS = 59        # tail cells feeding the replica
-REPLICA_UNITS = 64          # replica diode, in units
+SERIES = 4                  # cells in series in a unit
+PARALLEL = 5                # cells in parallel at each series position
 
-UNIT = dict(w="1u", l="28u")         # PMOS current source
-SWITCH = dict(w="0.5u", l="0.5u")    # PMOS steering switch
 CELL = dict(w="1u", l="4u")          # the preamp tail's own cell
+SWITCH = dict(w="0.5u", l="0.5u")    # NMOS steering switch
 
 PORTS = ([f"TH{k}" for k in range(1, UNITS + 1)] + [f"THB{k}" for k in range(1, UNITS + 1)]
          + ["OUTP", "OUTN", "NBIAS", "VDD", "VSS"])
@@ -68,26 +68,23 @@ def schematic():
         sheet.lines.append(f"C {{{symbol}}} -460 {-660 + 30 * index} 0 0 "
                            f"{{name=p{index + 1} lab={port}}}")
 
-    # reference and replica
-    sheet.text("Reference", -100, -700, 0.3)
-    sheet.mos("nmos", "MC", -40, -560, CELL, "PTRIM", "NBIAS", "VSS", "VSS", m=REFERENCE_CELLS,
-              note=f"{REFERENCE_CELLS} tail cells, so the unit current is a fixed share of the tail")
-    sheet.mos("pmos", "MR", -40, -420, UNIT, "PTRIM", "PTRIM", "VDD", "VDD", m=REPLICA_UNITS,
-              note=f"replica of {REPLICA_UNITS} units: unit = {REFERENCE_CELLS}/{REPLICA_UNITS} cell,"
-                   " step near 0.67 mV")
-
     # units
     for k in range(1, UNITS + 1):
-        x = 500 + 420 * ((k - 1) % 8)
-        y = -700 + 400 * ((k - 1) // 8)
+        x = -100 + 420 * ((k - 1) % 8)
+        y = -700 + 760 * ((k - 1) // 8)
         sheet.text(f"Unit {k}", x - 20, y - 60, 0.3)
         first = k == 1
-        sheet.mos("pmos", f"MS{k}", x, y, UNIT, f"S{k}", "PTRIM", "VDD", "VDD",
-                  note="28 um2 in moderate inversion, 0.8 % current sigma" if first else None)
-        sheet.mos("pmos", f"MP{k}", x, y + 120, SWITCH, "OUTP", f"TH{k}", f"S{k}", "VDD",
+        sheet.mos("nmos", f"MP{k}", x, y, SWITCH, "OUTP", f"TH{k}", f"D{k}", "VSS",
+                  note="on for code >= k, pulls OUTP down" if first else None)
+        sheet.mos("nmos", f"MN{k}", x, y + 120, SWITCH, "OUTN", f"THB{k}", f"D{k}", "VSS",
                   note="on while the unit is off" if first else None)
-        sheet.mos("pmos", f"MN{k}", x, y + 240, SWITCH, "OUTN", f"THB{k}", f"S{k}", "VDD",
-                  note="on for code >= k, raises OUTN" if first else None)
+        nodes = [f"D{k}"] + [f"U{k}_{index}" for index in range(SERIES - 1, 0, -1)] + ["VSS"]
+        notes = ["tail cell, 4 in series by 5 in parallel: 1.25 cells of current",
+                 "at any output level, tracking the tail, 1.3 % sigma"]
+        for index in range(SERIES):
+            sheet.mos("nmos", f"MS{k}_{SERIES - index}", x, y + 260 + 100 * index, CELL,
+                      nodes[index], "NBIAS", nodes[index + 1], "VSS", m=PARALLEL,
+                      note=notes[index] if first and index < len(notes) else None)
     return "\n".join(sheet.lines) + "\n"
 
 
