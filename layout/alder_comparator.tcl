@@ -88,7 +88,7 @@ set rows {}
 
 proc closeness {net} {
     if {$net in {OUTP OUTN}} { return 2 }
-    if {[string match xtrim.s* $net]} { return 1 }
+    if {[string match xtrim.d* $net]} { return 1 }
     return 0
 }
 
@@ -124,16 +124,16 @@ proc row {kind devices args} {
 }
 
 # ------------------------------------------------------------------------------
-# Tail, bias and trim reference array
+# Tail and bias array
 # ------------------------------------------------------------------------------
-# 256 tail, 43 bias and 59 reference cells of W 1 L 4, sharing gate and source,
-# fill a 24 x 15 core in a ring of dummies. Each slot takes the group furthest
-# behind its share, so the three groups spread evenly over the core.
+# 266 tail and 43 bias cells of W 1 L 4, sharing gate and source, fill a
+# 24 x 13 core in a ring of dummies. Each slot takes the group furthest behind
+# its share, so the groups spread evenly over the core.
 
 set cell_columns 24
-set cell_rows    15
-set groups {tail 256 bias 43 reference 59 spare 2}
-set drains {tail xpre.tail bias NBIAS reference xtrim.ptrim spare VSS}
+set cell_rows    13
+set groups {tail 266 bias 43 spare 3}
+set drains {tail xpre.tail bias NBIAS spare VSS}
 set slots [expr {$cell_columns * $cell_rows}]
 foreach {group size} $groups { set placed($group) 0 }
 set cell_dummy {n 1 4 VSS VSS VSS}
@@ -159,6 +159,58 @@ for {set r 0} {$r < $cell_rows} {incr r} {
 set dummy_row [lrepeat [expr {$cell_columns + 2}] $cell_dummy]
 row n $dummy_row
 foreach line $cell_array { row n $line }
+row n $dummy_row
+
+# ------------------------------------------------------------------------------
+# Trim sinks and switches
+# ------------------------------------------------------------------------------
+# Each core row holds one unit, 20 tail cells as four in series by five in
+# parallel, between two dummy cells, with a row of dummies above and below.
+# The unit in row r is number bitrev(r) + 1 (five bits), so consecutive
+# thermometer units sit half, a quarter or an eighth of the column apart and
+# a gradient averages out along the code. Row 31 is a dummy. Each unit's two
+# NMOS switches sit at the left end of its row, so the unit's drain node
+# stays short; it loads a preamplifier output through the switch that is on.
+
+set switch_n_at 3.0
+set array_at    6.0
+set unit_series   4
+set unit_parallel 5
+
+proc reversed {value bits} {
+    set result 0
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set result [expr {($result << 1) | (($value >> $bit) & 1)}]
+    }
+    return $result
+}
+
+for {set r 0} {$r < 32} {incr r} { set unit_in_row([reversed $r 5]) [expr {$r + 1}] }
+
+set unit_cells [expr {$unit_series * $unit_parallel}]
+set dummy_row [concat [list [list at $array_at]] [lrepeat [expr {$unit_cells + 2}] $cell_dummy]]
+row n $dummy_row
+for {set r 0} {$r < 32} {incr r} {
+    set k $unit_in_row($r)
+    if {$k > 31} {
+        row n $dummy_row
+        continue
+    }
+    # series nodes from VSS up to the drain
+    set nodes [list VSS]
+    for {set s 1} {$s < $unit_series} {incr s} { lappend nodes xtrim.u${k}_$s }
+    lappend nodes xtrim.d$k
+    set to_outp [list n 0.5 0.5 OUTP @TH$k xtrim.d$k]
+    set to_outn [list n 0.5 0.5 OUTN @THB$k xtrim.d$k]
+    set line [list $to_outp [list at $switch_n_at] $to_outn [list at $array_at] $cell_dummy]
+    for {set p 0} {$p < $unit_parallel} {incr p} {
+        for {set s 0} {$s < $unit_series} {incr s} {
+            lappend line [list n 1 4 [lindex $nodes [expr {$s + 1}]] NBIAS [lindex $nodes $s]]
+        }
+    }
+    lappend line $cell_dummy
+    row n $line
+}
 row n $dummy_row
 
 # ------------------------------------------------------------------------------
@@ -221,50 +273,6 @@ row p {
 set load_dummy {p 1 2 VDD VDD VDD}
 row p [list $load_dummy {p 1 2 OUTN OUTN VDD} {p 1 2 OUTP OUTP VDD} {p 1 2 OUTN OUTP VDD} \
            {p 1 2 OUTP OUTN VDD} {p 1 2 OUTP OUTP VDD} {p 1 2 OUTN OUTN VDD} $load_dummy]
-
-# ------------------------------------------------------------------------------
-# Trim units, replica and switches
-# ------------------------------------------------------------------------------
-# Each core row holds one unit between two replica cells, so the 31 units and
-# the 64-unit replica share one centroid, with a dummy at each end and a row
-# of dummies above and below. The unit in row r is number bitrev(r) + 1 (five
-# bits), so consecutive thermometer units sit half, a quarter or an eighth of
-# the column apart and a gradient averages out along the code. Row 31 is a
-# dummy. Each unit's two steering switches sit at the left end of its row:
-# the unit's source node stays short, and OUTP and OUTN reach every switch
-# from the trunks beside it. Every source node a switch sees adds to the
-# preamplifier's output load.
-
-set unit_dummy {p 1 28 VDD VDD VDD}
-set replica    {p 1 28 xtrim.ptrim xtrim.ptrim VDD}
-set switch_n_at 3.0
-set array_at    6.0
-
-proc reversed {value bits} {
-    set result 0
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set result [expr {($result << 1) | (($value >> $bit) & 1)}]
-    }
-    return $result
-}
-
-for {set r 0} {$r < 32} {incr r} { set unit_in_row([reversed $r 5]) [expr {$r + 1}] }
-
-set dummy_row [list [list at $array_at] $unit_dummy $unit_dummy $unit_dummy $unit_dummy $unit_dummy]
-row p $dummy_row
-for {set r 0} {$r < 32} {incr r} {
-    set k $unit_in_row($r)
-    if {$k <= 31} {
-        set unit    [list p 1 28 xtrim.s$k xtrim.ptrim VDD]
-        set to_outp [list p 0.5 0.5 OUTP @TH$k xtrim.s$k]
-        set to_outn [list p 0.5 0.5 OUTN @THB$k xtrim.s$k]
-        row p [list $to_outp [list at $switch_n_at] $to_outn [list at $array_at] \
-                   $unit_dummy $replica $unit $replica $unit_dummy]
-    } else {
-        row p [list [list at $array_at] $unit_dummy $replica $unit_dummy $replica $unit_dummy]
-    }
-}
-row p $dummy_row
 
 # ------------------------------------------------------------------------------
 # Spine

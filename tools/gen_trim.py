@@ -77,10 +77,10 @@ def schematic():
         sheet.mos("nmos", f"MP{k}", x, y, SWITCH, "OUTP", f"TH{k}", f"D{k}", "VSS",
                   note="on for code >= k, pulls OUTP down" if first else None)
         sheet.mos("nmos", f"MN{k}", x, y + 120, SWITCH, "OUTN", f"THB{k}", f"D{k}", "VSS",
-                  note="on while the unit is off" if first else None)
+                  note="on for code < k, pulls OUTN down" if first else None)
         nodes = [f"D{k}"] + [f"U{k}_{index}" for index in range(SERIES - 1, 0, -1)] + ["VSS"]
-        notes = ["tail cell, 4 in series by 5 in parallel: 1.25 cells of current",
-                 "at any output level, tracking the tail, 1.3 % sigma"]
+        notes = ["the tail's cell, 4 in series by 5 in parallel, about 1.2 tail cells",
+                 "of current, flat with the output level, 1.25 % current sigma"]
         for index in range(SERIES):
             sheet.mos("nmos", f"MS{k}_{SERIES - index}", x, y + 260 + 100 * index, CELL,
                       nodes[index], "NBIAS", nodes[index + 1], "VSS", m=PARALLEL,
