@@ -166,6 +166,9 @@ row n $dummy_row
 # ------------------------------------------------------------------------------
 # Each core row holds one unit, 20 tail cells as four in series by five in
 # parallel, between two dummy cells, with a row of dummies above and below.
+# The cells are ordered by their place in the stack, top first, so the drain
+# node is short: it hangs on a preamplifier output, and a row-long track
+# added about 12 fF to it.
 # The unit in row r is number bitrev(r) + 1 (five bits), so consecutive
 # thermometer units sit half, a quarter or an eighth of the column apart and
 # a gradient averages out along the code. Row 31 is a dummy. Each unit's two
@@ -203,8 +206,8 @@ for {set r 0} {$r < 32} {incr r} {
     set to_outp [list n 0.5 0.5 OUTP @TH$k xtrim.d$k]
     set to_outn [list n 0.5 0.5 OUTN @THB$k xtrim.d$k]
     set line [list $to_outp [list at $switch_n_at] $to_outn [list at $array_at] $cell_dummy]
-    for {set p 0} {$p < $unit_parallel} {incr p} {
-        for {set s 0} {$s < $unit_series} {incr s} {
+    for {set s [expr {$unit_series - 1}]} {$s >= 0} {incr s -1} {
+        for {set p 0} {$p < $unit_parallel} {incr p} {
             lappend line [list n 1 4 [lindex $nodes [expr {$s + 1}]] NBIAS [lindex $nodes $s]]
         }
     }
@@ -227,6 +230,9 @@ row n [list $pair_dummy $pair_a $pair_b $pair_b $pair_a $pair_b $pair_a $pair_a 
 # StrongARM latch and output SR latch
 # ------------------------------------------------------------------------------
 # Mirrored about the middle, the OUTN side (node XA) left and the OUTP side right.
+# LCK's gate track lies above both regenerating nodes' tracks and beside
+# neither, so its edge kicks both alike. Beside one of them only, it left the
+# drawn latch's threshold more than 1 mV (at the input) from the preamp's.
 
 row n {
     {n 1   0.13 xlatch.bm    COMP  VSS}
@@ -243,7 +249,7 @@ row n {
     {n 1   0.13 xlatch.qm    xlatch.compb VSS}
 } full 1 pitch 1.0 center latch_center \
   lower {xlatch.compb|COMP xlatch.bm|xlatch.qm xlatch.rstb|xlatch.setb xlatch.xa|xlatch.xb xlatch.outn|xlatch.outp} \
-  upper {xlatch.rstb|xlatch.setb xlatch.outn xlatch.outp LCK xlatch.compb COMP}
+  upper {xlatch.rstb|xlatch.setb xlatch.outn xlatch.outp xlatch.compb LCK COMP}
 
 # latch PMOS
 row p {
@@ -263,7 +269,7 @@ row p {
     {p 1   0.13 COMP  xlatch.compb VDD}
 } full 1 pitch 1.0 center latch_center \
   lower {xlatch.tail xlatch.compb|COMP xlatch.rstb|xlatch.setb xlatch.xa|xlatch.xb xlatch.outn|xlatch.outp} \
-  upper {OUTP OUTN xlatch.rstb|xlatch.setb xlatch.outn xlatch.outp LCK xlatch.compb COMP}
+  upper {OUTP OUTN xlatch.rstb|xlatch.setb xlatch.outn xlatch.outp xlatch.compb LCK COMP}
 
 # ------------------------------------------------------------------------------
 # Preamplifier loads
