@@ -5,6 +5,7 @@
 import pytest
 
 from alder.comparator import read_decision
+from alder.ngspice import SimulationError
 from alder.trim import (RESOLUTION, TrimError, sign_change, trim,
                         trim_range, trip_point)
 
@@ -268,3 +269,53 @@ def test_deck_takes_the_trim_condition():
                for line in lines)
     assert ".include /project/spice/alder_comparator.spice" in lines
     assert lines[-1] == ".end"
+
+
+# ------------------------------------------------------------------------------
+# Retried decisions
+# ------------------------------------------------------------------------------
+
+class FailingSession:
+    """Fails the first transient with MESSAGE, then gives waveforms that
+    decide 1."""
+
+    def __init__(self, message):
+        self.message, self.trans = message, []
+        self.time, self.lck, self.comp = waveforms([1, 1])
+
+    def load(self, lines):
+        pass
+
+    def command(self, text):
+        if text.startswith("tran"):
+            self.trans.append(text)
+            if len(self.trans) == 1:
+                raise SimulationError(self.message)
+
+    def vector(self, name):
+        return {"time": self.time, "lck": self.lck, "comp": self.comp}[name]
+
+
+def comparator_on(session):
+    from alder.comparator import Comparator
+    header = ".lib models.lib mos_tt\n"
+    leaves = "".join(f".subckt {leaf} A\nXM A A A A sg13_lv_nmos w=1u l=1u\n.ends\n"
+                     for leaf in ("alder_preamp", "alder_trim", "alder_latch"))
+    return Comparator(header, leaves, "/project", session=session, decoder={16: {"th1": 1}})
+
+
+@pytest.mark.parametrize("message", ["singular matrix:  check node xdut.xtrim.d18",
+                                     "timestep too small"])
+def test_stopped_transient_runs_again_with_a_finer_step(message):
+    session = FailingSession(message)
+    comparator = comparator_on(session)
+    assert comparator.decide(16, 1e-3) == 1
+    assert comparator.retries == 1
+    assert [text.split()[1] for text in session.trans] == ["1e-10", "2.5e-11"]
+
+
+def test_other_errors_are_not_retried():
+    session = FailingSession("Error: unknown model")
+    with pytest.raises(SimulationError, match="unknown model"):
+        comparator_on(session).decide(16, 1e-3)
+    assert len(session.trans) == 1
