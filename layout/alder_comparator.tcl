@@ -94,7 +94,7 @@ proc closeness {net} {
 
 proc row {kind devices args} {
     global rows track_pitch
-    set options [dict merge [dict create full 0 lower {} upper {} pitch $track_pitch] $args]
+    set options [dict merge [dict create full 0 lower {} upper {} pitch $track_pitch group {}] $args]
     set tie [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set lower {}
     set upper {}
@@ -157,9 +157,9 @@ for {set r 0} {$r < $cell_rows} {incr r} {
     lappend cell_array $line
 }
 set dummy_row [lrepeat [expr {$cell_columns + 2}] $cell_dummy]
-row n $dummy_row
-foreach line $cell_array { row n $line }
-row n $dummy_row
+row n $dummy_row group "tail and bias"
+foreach line $cell_array { row n $line group "tail and bias" }
+row n $dummy_row group "tail and bias"
 
 # ------------------------------------------------------------------------------
 # Trim sinks and switches
@@ -192,11 +192,11 @@ for {set r 0} {$r < 32} {incr r} { set unit_in_row([reversed $r 5]) [expr {$r + 
 
 set unit_cells [expr {$unit_series * $unit_parallel}]
 set dummy_row [concat [list [list at $array_at]] [lrepeat [expr {$unit_cells + 2}] $cell_dummy]]
-row n $dummy_row
+row n $dummy_row group trim
 for {set r 0} {$r < 32} {incr r} {
     set k $unit_in_row($r)
     if {$k > 31} {
-        row n $dummy_row
+        row n $dummy_row group trim
         continue
     }
     # series nodes from VSS up to the drain
@@ -212,9 +212,9 @@ for {set r 0} {$r < 32} {incr r} {
         }
     }
     lappend line $cell_dummy
-    row n $line
+    row n $line group trim
 }
-row n $dummy_row
+row n $dummy_row group trim
 
 # ------------------------------------------------------------------------------
 # Input pair
@@ -224,7 +224,8 @@ row n $dummy_row
 set pair_a {n 10 1 OUTN TOPN xpre.tail}
 set pair_b {n 10 1 OUTP TOPP xpre.tail}
 set pair_dummy {n 10 1 VSS VSS VSS}
-row n [list $pair_dummy $pair_a $pair_b $pair_b $pair_a $pair_b $pair_a $pair_a $pair_b $pair_dummy]
+row n [list $pair_dummy $pair_a $pair_b $pair_b $pair_a $pair_b $pair_a $pair_a $pair_b $pair_dummy] \
+    group "input pair"
 
 # ------------------------------------------------------------------------------
 # StrongARM latch and output SR latch
@@ -247,7 +248,7 @@ row n {
     {n 0.5 0.13 xlatch.setb  xlatch.outp VSS}
     {n 1   0.13 COMP  xlatch.setb  xlatch.qm}
     {n 1   0.13 xlatch.qm    xlatch.compb VSS}
-} full 1 pitch 1.0 center latch_center \
+} full 1 pitch 1.0 center latch_center group latch \
   lower {xlatch.compb|COMP xlatch.bm|xlatch.qm xlatch.rstb|xlatch.setb xlatch.xa|xlatch.xb xlatch.outn|xlatch.outp} \
   upper {xlatch.rstb|xlatch.setb xlatch.outn xlatch.outp xlatch.compb LCK COMP}
 
@@ -267,7 +268,7 @@ row p {
     {p 1   0.13 xlatch.setb  xlatch.outp VDD}
     {p 1   0.13 COMP  xlatch.setb  VDD}
     {p 1   0.13 COMP  xlatch.compb VDD}
-} full 1 pitch 1.0 center latch_center \
+} full 1 pitch 1.0 center latch_center group latch \
   lower {xlatch.tail xlatch.compb|COMP xlatch.rstb|xlatch.setb xlatch.xa|xlatch.xb xlatch.outn|xlatch.outp} \
   upper {OUTP OUTN xlatch.rstb|xlatch.setb xlatch.outn xlatch.outp xlatch.compb LCK COMP}
 
@@ -278,7 +279,8 @@ row p {
 
 set load_dummy {p 1 2 VDD VDD VDD}
 row p [list $load_dummy {p 1 2 OUTN OUTN VDD} {p 1 2 OUTP OUTP VDD} {p 1 2 OUTN OUTP VDD} \
-           {p 1 2 OUTP OUTN VDD} {p 1 2 OUTP OUTP VDD} {p 1 2 OUTN OUTN VDD} $load_dummy]
+           {p 1 2 OUTP OUTN VDD} {p 1 2 OUTP OUTP VDD} {p 1 2 OUTN OUTN VDD} $load_dummy] \
+    group loads
 
 # ------------------------------------------------------------------------------
 # Spine
@@ -487,7 +489,7 @@ proc draw_row {entry y0} {
     if {$kind eq "p"} {
         rect nwell [expr {$x_start - 1.5}] [expr {$y0 - 0.5}] [expr {$x_end + 1.0}] [expr {$y_end + 0.2}]
     }
-    return [list $y_end $x_end]
+    return [list $y_end $x_end $x_start]
 }
 
 # ------------------------------------------------------------------------------
@@ -501,7 +503,16 @@ set last_kind n
 foreach entry $rows {
     set kind [dict get $entry kind]
     if {$kind ne $last_kind} { set y [expr {$y + $well_gap}] }
-    lassign [draw_row $entry $y] y_end x_end
+    lassign [draw_row $entry $y] y_end x_end x_start
+    set group [dict get $entry group]
+    if {$group ne ""} {
+        if {![info exists group_box($group)]} {
+            set group_box($group) [list [expr {$x_start - 1.5}] $y [expr {$x_end + 1.0}] $y_end]
+        }
+        lassign $group_box($group) gx1 gy1 gx2 gy2
+        set group_box($group) [list [expr {min($gx1, $x_start - 1.5)}] $gy1 \
+                                    [expr {max($gx2, $x_end + 1.0)}] $y_end]
+    }
     if {$x_end > $right} { set right $x_end }
     set y [expr {$y_end + $row_gap}]
     set last_kind $kind
@@ -528,6 +539,9 @@ for {set i 0} {$i < $bars - 1} {incr i} {
     lassign [spot R[expr {$i + 1}]/$end] xb yb
     rect metal1 [expr {$xa - 0.2}] [expr {$ya - 0.15}] [expr {$xb + 0.2}] [expr {$ya + 0.15}]
 }
+lassign [bounds R0] x1 y1
+lassign [bounds R[expr {$bars - 1}]] - - x2 y2
+set group_box(resistor) [list $x1 $y1 $x2 $y2]
 lassign [spot R0/R2] xa ya
 via1 $xa $ya
 track VDD $ya [list $xa]
@@ -575,6 +589,18 @@ foreach net [lsort -dictionary [array names uses]] {
         pin $net $layer $x $y
     }
 }
+
+# ------------------------------------------------------------------------------
+# Device groups
+# ------------------------------------------------------------------------------
+# Each group's box (um), one a line after a tab, for the labels of the
+# datasheet's layout picture (tools/layout_png.py).
+
+set file [open alder_comparator_groups.txt w]
+foreach group [lsort [array names group_box]] {
+    puts $file "$group\t[join [lmap value $group_box($group) {format %.2f $value}]]"
+}
+close $file
 
 # ------------------------------------------------------------------------------
 # Write

@@ -3,8 +3,8 @@
 # gen_trim.py : types the unary offset trim schematic and symbol
 # ==============================================================================
 # Every trim unit is its own set of instances, so each draws its own mismatch.
-# A unit is the preamp tail's own cell, four in series by four in parallel:
-# the m=4 on each series device is the kit's MOS, which scales its mismatch.
+# A unit is the preamp tail's own cell, four in series by five in parallel:
+# the m=5 on each series device is the kit's MOS, which scales its mismatch.
 # The layout's dummies have every terminal on a rail, which LVS drops, so
 # they are not in the schematic.
 
