@@ -370,18 +370,15 @@ class Comparator:
         pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
         self.session.command(f"alter @vclk[pwl] = [ {pwl} ]")
         # An input within microvolts of the trip point can still stop the step
-        # control at the fast corner, or leave a singular matrix at one time
-        # point (seen at slow on a trim unit's drain). The decision is then run
-        # again with a quarter of the largest step, which moves the time points
-        # off the failing one.
+        # control at the fast corner. The decision is then run again with a
+        # quarter of the largest step, which moves the time points off the
+        # failing one.
         for largest in (step, step / 4):
             try:
                 self.session.command(f"tran {largest:.3g} {stop:.6g} 0 {largest:.3g}")
                 break
             except SimulationError as error:
-                message = str(error).lower()
-                if not ("timestep too small" in message or "singular matrix" in message) \
-                        or largest < step:
+                if "timestep too small" not in str(error).lower() or largest < step:
                     raise
                 self.session.command("destroy all")
                 self.retries += 1

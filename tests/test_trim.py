@@ -304,18 +304,18 @@ def comparator_on(session):
     return Comparator(header, leaves, "/project", session=session, decoder={16: {"th1": 1}})
 
 
-@pytest.mark.parametrize("message", ["singular matrix:  check node xdut.xtrim.d18",
-                                     "timestep too small"])
-def test_stopped_transient_runs_again_with_a_finer_step(message):
-    session = FailingSession(message)
+def test_stopped_transient_runs_again_with_a_finer_step():
+    session = FailingSession("timestep too small")
     comparator = comparator_on(session)
     assert comparator.decide(16, 1e-3) == 1
     assert comparator.retries == 1
     assert [text.split()[1] for text in session.trans] == ["1e-10", "2.5e-11"]
 
 
-def test_other_errors_are_not_retried():
-    session = FailingSession("Error: unknown model")
-    with pytest.raises(SimulationError, match="unknown model"):
+@pytest.mark.parametrize("message", ["Error: unknown model",
+                                     "singular matrix:  check node xdut.xtrim.d18"])
+def test_other_errors_are_not_retried(message):
+    session = FailingSession(message)
+    with pytest.raises(SimulationError, match=message.split()[-1]):
         comparator_on(session).decide(16, 1e-3)
     assert len(session.trans) == 1
