@@ -88,13 +88,13 @@ set rows {}
 
 proc closeness {net} {
     if {$net in {OUTP OUTN}} { return 2 }
-    if {[string match xtrim.s* $net]} { return 1 }
+    if {[string match xtrim.d* $net]} { return 1 }
     return 0
 }
 
 proc row {kind devices args} {
     global rows track_pitch
-    set options [dict merge [dict create full 0 lower {} upper {} pitch $track_pitch] $args]
+    set options [dict merge [dict create full 0 lower {} upper {} pitch $track_pitch group {}] $args]
     set tie [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set lower {}
     set upper {}
@@ -124,16 +124,16 @@ proc row {kind devices args} {
 }
 
 # ------------------------------------------------------------------------------
-# Tail, bias and trim reference array
+# Tail and bias array
 # ------------------------------------------------------------------------------
-# 256 tail, 43 bias and 59 reference cells of W 1 L 4, sharing gate and source,
-# fill a 24 x 15 core in a ring of dummies. Each slot takes the group furthest
-# behind its share, so the three groups spread evenly over the core.
+# 266 tail and 43 bias cells of W 1 L 4, sharing gate and source, fill a
+# 24 x 13 core in a ring of dummies. Each slot takes the group furthest behind
+# its share, so the groups spread evenly over the core.
 
 set cell_columns 24
-set cell_rows    15
-set groups {tail 256 bias 43 reference 59 spare 2}
-set drains {tail xpre.tail bias NBIAS reference xtrim.ptrim spare VSS}
+set cell_rows    13
+set groups {tail 266 bias 43 spare 3}
+set drains {tail xpre.tail bias NBIAS spare VSS}
 set slots [expr {$cell_columns * $cell_rows}]
 foreach {group size} $groups { set placed($group) 0 }
 set cell_dummy {n 1 4 VSS VSS VSS}
@@ -157,9 +157,64 @@ for {set r 0} {$r < $cell_rows} {incr r} {
     lappend cell_array $line
 }
 set dummy_row [lrepeat [expr {$cell_columns + 2}] $cell_dummy]
-row n $dummy_row
-foreach line $cell_array { row n $line }
-row n $dummy_row
+row n $dummy_row group "tail and bias"
+foreach line $cell_array { row n $line group "tail and bias" }
+row n $dummy_row group "tail and bias"
+
+# ------------------------------------------------------------------------------
+# Trim sinks and switches
+# ------------------------------------------------------------------------------
+# Each core row holds one unit, 20 tail cells as four in series by five in
+# parallel, between two dummy cells, with a row of dummies above and below.
+# The cells are ordered by their place in the stack, top first, so the drain
+# node is short: it hangs on a preamplifier output, and a row-long track
+# added about 12 fF to it.
+# The unit in row r is number bitrev(r) + 1 (five bits), so consecutive
+# thermometer units sit half, a quarter or an eighth of the column apart and
+# a gradient averages out along the code. Row 31 is a dummy. Each unit's two
+# NMOS switches sit at the left end of its row, so the unit's drain node
+# stays short; it loads a preamplifier output through the switch that is on.
+
+set switch_n_at 3.0
+set array_at    6.0
+set unit_series   4
+set unit_parallel 5
+
+proc reversed {value bits} {
+    set result 0
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set result [expr {($result << 1) | (($value >> $bit) & 1)}]
+    }
+    return $result
+}
+
+for {set r 0} {$r < 32} {incr r} { set unit_in_row([reversed $r 5]) [expr {$r + 1}] }
+
+set unit_cells [expr {$unit_series * $unit_parallel}]
+set dummy_row [concat [list [list at $array_at]] [lrepeat [expr {$unit_cells + 2}] $cell_dummy]]
+row n $dummy_row group trim
+for {set r 0} {$r < 32} {incr r} {
+    set k $unit_in_row($r)
+    if {$k > 31} {
+        row n $dummy_row group trim
+        continue
+    }
+    # series nodes from VSS up to the drain
+    set nodes [list VSS]
+    for {set s 1} {$s < $unit_series} {incr s} { lappend nodes xtrim.u${k}_$s }
+    lappend nodes xtrim.d$k
+    set to_outp [list n 0.5 0.5 OUTP @TH$k xtrim.d$k]
+    set to_outn [list n 0.5 0.5 OUTN @THB$k xtrim.d$k]
+    set line [list $to_outp [list at $switch_n_at] $to_outn [list at $array_at] $cell_dummy]
+    for {set s [expr {$unit_series - 1}]} {$s >= 0} {incr s -1} {
+        for {set p 0} {$p < $unit_parallel} {incr p} {
+            lappend line [list n 1 4 [lindex $nodes [expr {$s + 1}]] NBIAS [lindex $nodes $s]]
+        }
+    }
+    lappend line $cell_dummy
+    row n $line group trim
+}
+row n $dummy_row group trim
 
 # ------------------------------------------------------------------------------
 # Input pair
@@ -169,12 +224,16 @@ row n $dummy_row
 set pair_a {n 10 1 OUTN TOPN xpre.tail}
 set pair_b {n 10 1 OUTP TOPP xpre.tail}
 set pair_dummy {n 10 1 VSS VSS VSS}
-row n [list $pair_dummy $pair_a $pair_b $pair_b $pair_a $pair_b $pair_a $pair_a $pair_b $pair_dummy]
+row n [list $pair_dummy $pair_a $pair_b $pair_b $pair_a $pair_b $pair_a $pair_a $pair_b $pair_dummy] \
+    group "input pair"
 
 # ------------------------------------------------------------------------------
 # StrongARM latch and output SR latch
 # ------------------------------------------------------------------------------
 # Mirrored about the middle, the OUTN side (node XA) left and the OUTP side right.
+# LCK's gate track lies above both regenerating nodes' tracks and beside
+# neither, so its edge kicks both alike. Beside one of them only, it left the
+# drawn latch's threshold more than 1 mV (at the input) from the preamp's.
 
 row n {
     {n 1   0.13 xlatch.bm    COMP  VSS}
@@ -189,9 +248,9 @@ row n {
     {n 0.5 0.13 xlatch.setb  xlatch.outp VSS}
     {n 1   0.13 COMP  xlatch.setb  xlatch.qm}
     {n 1   0.13 xlatch.qm    xlatch.compb VSS}
-} full 1 pitch 1.0 center latch_center \
+} full 1 pitch 1.0 center latch_center group latch \
   lower {xlatch.compb|COMP xlatch.bm|xlatch.qm xlatch.rstb|xlatch.setb xlatch.xa|xlatch.xb xlatch.outn|xlatch.outp} \
-  upper {xlatch.rstb|xlatch.setb xlatch.outn xlatch.outp LCK xlatch.compb COMP}
+  upper {xlatch.rstb|xlatch.setb xlatch.outn xlatch.outp xlatch.compb LCK COMP}
 
 # latch PMOS
 row p {
@@ -209,9 +268,9 @@ row p {
     {p 1   0.13 xlatch.setb  xlatch.outp VDD}
     {p 1   0.13 COMP  xlatch.setb  VDD}
     {p 1   0.13 COMP  xlatch.compb VDD}
-} full 1 pitch 1.0 center latch_center \
+} full 1 pitch 1.0 center latch_center group latch \
   lower {xlatch.tail xlatch.compb|COMP xlatch.rstb|xlatch.setb xlatch.xa|xlatch.xb xlatch.outn|xlatch.outp} \
-  upper {OUTP OUTN xlatch.rstb|xlatch.setb xlatch.outn xlatch.outp LCK xlatch.compb COMP}
+  upper {OUTP OUTN xlatch.rstb|xlatch.setb xlatch.outn xlatch.outp xlatch.compb LCK COMP}
 
 # ------------------------------------------------------------------------------
 # Preamplifier loads
@@ -220,51 +279,8 @@ row p {
 
 set load_dummy {p 1 2 VDD VDD VDD}
 row p [list $load_dummy {p 1 2 OUTN OUTN VDD} {p 1 2 OUTP OUTP VDD} {p 1 2 OUTN OUTP VDD} \
-           {p 1 2 OUTP OUTN VDD} {p 1 2 OUTP OUTP VDD} {p 1 2 OUTN OUTN VDD} $load_dummy]
-
-# ------------------------------------------------------------------------------
-# Trim units, replica and switches
-# ------------------------------------------------------------------------------
-# Each core row holds one unit between two replica cells, so the 31 units and
-# the 64-unit replica share one centroid, with a dummy at each end and a row
-# of dummies above and below. The unit in row r is number bitrev(r) + 1 (five
-# bits), so consecutive thermometer units sit half, a quarter or an eighth of
-# the column apart and a gradient averages out along the code. Row 31 is a
-# dummy. Each unit's two steering switches sit at the left end of its row:
-# the unit's source node stays short, and OUTP and OUTN reach every switch
-# from the trunks beside it. Every source node a switch sees adds to the
-# preamplifier's output load.
-
-set unit_dummy {p 1 28 VDD VDD VDD}
-set replica    {p 1 28 xtrim.ptrim xtrim.ptrim VDD}
-set switch_n_at 3.0
-set array_at    6.0
-
-proc reversed {value bits} {
-    set result 0
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set result [expr {($result << 1) | (($value >> $bit) & 1)}]
-    }
-    return $result
-}
-
-for {set r 0} {$r < 32} {incr r} { set unit_in_row([reversed $r 5]) [expr {$r + 1}] }
-
-set dummy_row [list [list at $array_at] $unit_dummy $unit_dummy $unit_dummy $unit_dummy $unit_dummy]
-row p $dummy_row
-for {set r 0} {$r < 32} {incr r} {
-    set k $unit_in_row($r)
-    if {$k <= 31} {
-        set unit    [list p 1 28 xtrim.s$k xtrim.ptrim VDD]
-        set to_outp [list p 0.5 0.5 OUTP @TH$k xtrim.s$k]
-        set to_outn [list p 0.5 0.5 OUTN @THB$k xtrim.s$k]
-        row p [list $to_outp [list at $switch_n_at] $to_outn [list at $array_at] \
-                   $unit_dummy $replica $unit $replica $unit_dummy]
-    } else {
-        row p [list [list at $array_at] $unit_dummy $replica $unit_dummy $replica $unit_dummy]
-    }
-}
-row p $dummy_row
+           {p 1 2 OUTP OUTN VDD} {p 1 2 OUTP OUTP VDD} {p 1 2 OUTN OUTN VDD} $load_dummy] \
+    group loads
 
 # ------------------------------------------------------------------------------
 # Spine
@@ -473,7 +489,7 @@ proc draw_row {entry y0} {
     if {$kind eq "p"} {
         rect nwell [expr {$x_start - 1.5}] [expr {$y0 - 0.5}] [expr {$x_end + 1.0}] [expr {$y_end + 0.2}]
     }
-    return [list $y_end $x_end]
+    return [list $y_end $x_end $x_start]
 }
 
 # ------------------------------------------------------------------------------
@@ -487,7 +503,16 @@ set last_kind n
 foreach entry $rows {
     set kind [dict get $entry kind]
     if {$kind ne $last_kind} { set y [expr {$y + $well_gap}] }
-    lassign [draw_row $entry $y] y_end x_end
+    lassign [draw_row $entry $y] y_end x_end x_start
+    set group [dict get $entry group]
+    if {$group ne ""} {
+        if {![info exists group_box($group)]} {
+            set group_box($group) [list [expr {$x_start - 1.5}] $y [expr {$x_end + 1.0}] $y_end]
+        }
+        lassign $group_box($group) gx1 gy1 gx2 gy2
+        set group_box($group) [list [expr {min($gx1, $x_start - 1.5)}] $gy1 \
+                                    [expr {max($gx2, $x_end + 1.0)}] $y_end]
+    }
     if {$x_end > $right} { set right $x_end }
     set y [expr {$y_end + $row_gap}]
     set last_kind $kind
@@ -514,6 +539,9 @@ for {set i 0} {$i < $bars - 1} {incr i} {
     lassign [spot R[expr {$i + 1}]/$end] xb yb
     rect metal1 [expr {$xa - 0.2}] [expr {$ya - 0.15}] [expr {$xb + 0.2}] [expr {$ya + 0.15}]
 }
+lassign [bounds R0] x1 y1
+lassign [bounds R[expr {$bars - 1}]] - - x2 y2
+set group_box(resistor) [list $x1 $y1 $x2 $y2]
 lassign [spot R0/R2] xa ya
 via1 $xa $ya
 track VDD $ya [list $xa]
@@ -561,6 +589,18 @@ foreach net [lsort -dictionary [array names uses]] {
         pin $net $layer $x $y
     }
 }
+
+# ------------------------------------------------------------------------------
+# Device groups
+# ------------------------------------------------------------------------------
+# Each group's box (um), one a line after a tab, for the labels of the
+# datasheet's layout picture (tools/layout_png.py).
+
+set file [open alder_comparator_groups.txt w]
+foreach group [lsort [array names group_box]] {
+    puts $file "$group\t[join [lmap value $group_box($group) {format %.2f $value}]]"
+}
+close $file
 
 # ------------------------------------------------------------------------------
 # Write
