@@ -62,6 +62,20 @@ def main():
         middle.append(trip_point(comparator.decide, code, guess, RESOLUTION, HELD_BRACKET)[0])
     untrimmed = sum(middle) / 2
 
+    # clocked end codes, trim condition
+    # The span and step rows read the DC sweep with the latch in reset, where
+    # the units' capacitance on the preamp outputs does nothing. In a clocked
+    # decision the latch edge moves both outputs together, and an unequal
+    # load turns part of that into a differential, so the end codes are
+    # bisected too. Each takes about 15 decisions, so nominal devices only.
+    nominal = "_mismatch" not in header
+    ends = {}
+    if nominal:
+        centre = (shifts[CODES // 2 - 1] + shifts[CODES // 2]) / 2
+        for code in (0, CODES - 1):
+            guess = untrimmed + (shifts[code] - centre) * 1e-3
+            ends[code], _ = trip_point(comparator.decide, code, guess, RESOLUTION, HELD_BRACKET)
+
     # held code at the corner
     comparator.condition(vdd, temp)
     held = result.residuals[result.code]
@@ -74,7 +88,6 @@ def main():
     # see the same input. The loading that it looks for is systematic, and its
     # long runs would double a sample's time, so it runs on nominal devices.
     after = {}
-    nominal = "_mismatch" not in header
     if nominal:
         for previous, first in ((0, -MEMORY_INPUT), (1, MEMORY_INPUT)):
             def decide(code, volts, first=first):
@@ -96,10 +109,15 @@ def main():
     print(f"trim_span_mv = {span:.4f}")
     print(f"trim_step_mv = {step:.4f}")
     if nominal:
+        clocked_span = min(ends[CODES - 1] - untrimmed, untrimmed - ends[0])
+        print(f"clocked_span_mv = {clocked_span * 1e3:.4f}")
+        print(f"clocked_middle_step_mv = {(middle[1] - middle[0]) * 1e3:.4f}")
+        print(f"trip_code_0_mv = {ends[0] * 1e3:.4f}")
+        print(f"trip_code_{CODES - 1}_mv = {ends[CODES - 1] * 1e3:.4f}")
         print(f"trip_after_0_mv = {after[0] * 1e3:.4f}")
         print(f"trip_after_1_mv = {after[1] * 1e3:.4f}")
     else:
-        print("Trip after a 0 and after a 1: measured on nominal devices only")
+        print("Clocked end codes and the trip after a 0 and after a 1: measured on nominal devices only")
     print(f"Decisions simulated: {comparator.runs}, {comparator.retries} of them again "
           "with a quarter of the step")
 
