@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from alder import bench, ngspice
-from alder.comparator import (EDGE, LINES, TRIM_BITS, at_condition, comparator_levels,
-                              decode_all)
+from alder.comparator import (EDGE, LINES, SHUNT, TRIM_BITS, at_condition,
+                              comparator_levels, decode_all)
 from alder.netlist import comparator_netlist
 from alder.ngspice import SimulationError
 
@@ -229,9 +229,9 @@ def comparator_deck(header, netlist, root, vdd, temp, code, decoder, latch, cont
 
     # KLU gives wrong .noise results, so Sparse is chosen. The operating point
     # of the extracted layout can meet a singular step in gmin stepping
-    # without a 1 Tohm shunt on every node.
+    # without a shunt on every node.
     lines += [
-        ".option sparse rshunt=1e12",
+        f".option sparse rshunt={SHUNT}",
         f"VSUP  vdd  0 dc {vdd}",
         f"VTOPN topn 0 dc {bench.VCM} ac 1",
         f"VTOPP topp 0 dc {bench.VCM} ac 0",

@@ -20,6 +20,7 @@ FATAL_ANY_CASE = re.compile(FATAL.pattern, re.M | re.I)
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 RAIL_SHARE = 0.1           # a settled COMP lies this share of VDD from a rail
+SHUNT = "1e10"             # ohm on every node of a comparator deck (design notes, section 2.13)
 
 # ------------------------------------------------------------------------------
 # Bench conditions
@@ -297,8 +298,9 @@ def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
         "XDUT topp topn lck " + " ".join(LINES) + " comp vdd 0 alder_comparator",
         # An input within microvolts of the trip point leaves the latch
         # metastable, and without a shunt on every node the step control
-        # then fails. 1 Tohm moves no node by a measurable amount.
-        ".option rshunt=1e12",
+        # then fails. A trim unit's stack nodes hang on a saturated stack
+        # and an open switch, where 1 Tohm still left the matrix singular.
+        f".option rshunt={SHUNT}",
         "XLOAD compb comp vdd 0 sg13g2_inv_1",
         # The SR latch has a metastable DC solution, which resolves so fast in
         # the first reset phase that the step control can fail. A nodeset is

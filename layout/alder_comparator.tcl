@@ -88,7 +88,7 @@ set rows {}
 
 proc closeness {net} {
     if {$net in {OUTP OUTN}} { return 2 }
-    if {[string match xtrim.d* $net]} { return 1 }
+    if {[string match xtrim.\[de\]* $net]} { return 1 }
     return 0
 }
 
@@ -174,9 +174,12 @@ row n $dummy_row group "tail and bias"
 # a gradient averages out along the code. Row 31 is a dummy. Each unit's two
 # NMOS switches sit at the left end of its row, so the unit's drain node
 # stays short; it loads a preamplifier output through the switch that is on.
+# Beside them, the unit's twin (five cells off, on node xtrim.e) and its two
+# switches load the other output, so each output carries 31 such nodes at
+# every code.
 
-set switch_n_at 3.0
-set array_at    6.0
+set switch_n_at 4.0
+set array_at    8.0
 set unit_series   4
 set unit_parallel 5
 
@@ -191,7 +194,7 @@ proc reversed {value bits} {
 for {set r 0} {$r < 32} {incr r} { set unit_in_row([reversed $r 5]) [expr {$r + 1}] }
 
 set unit_cells [expr {$unit_series * $unit_parallel}]
-set dummy_row [concat [list [list at $array_at]] [lrepeat [expr {$unit_cells + 2}] $cell_dummy]]
+set dummy_row [concat [list [list at $array_at]] [lrepeat [expr {$unit_cells + $unit_parallel + 2}] $cell_dummy]]
 row n $dummy_row group trim
 for {set r 0} {$r < 32} {incr r} {
     set k $unit_in_row($r)
@@ -203,9 +206,14 @@ for {set r 0} {$r < 32} {incr r} {
     set nodes [list VSS]
     for {set s 1} {$s < $unit_series} {incr s} { lappend nodes xtrim.u${k}_$s }
     lappend nodes xtrim.d$k
-    set to_outp [list n 0.5 0.5 OUTP @TH$k xtrim.d$k]
-    set to_outn [list n 0.5 0.5 OUTN @THB$k xtrim.d$k]
-    set line [list $to_outp [list at $switch_n_at] $to_outn [list at $array_at] $cell_dummy]
+    set to_outp [list n 0.5 0.5 OUTP TH$k xtrim.d$k]
+    set to_outn [list n 0.5 0.5 OUTN THB$k xtrim.d$k]
+    set twin_outp [list n 0.5 0.5 OUTP THB$k xtrim.e$k]
+    set twin_outn [list n 0.5 0.5 OUTN TH$k xtrim.e$k]
+    set line [list $to_outp $twin_outp [list at $switch_n_at] $to_outn $twin_outn \
+                   [list at $array_at]]
+    for {set p 0} {$p < $unit_parallel} {incr p} { lappend line [list n 1 4 xtrim.e$k VSS VSS] }
+    lappend line $cell_dummy
     for {set s [expr {$unit_series - 1}]} {$s >= 0} {incr s -1} {
         for {set p 0} {$p < $unit_parallel} {incr p} {
             lappend line [list n 1 4 [lindex $nodes [expr {$s + 1}]] NBIAS [lindex $nodes $s]]

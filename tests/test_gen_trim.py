@@ -78,8 +78,15 @@ def test_a_higher_code_sinks_from_outp(sinks):
         assert sinks[f"MN{k}"] == ("nmos", "0.5u", "0.5u", 1, "OUTN", f"THB{k}", f"D{k}", "VSS")
 
 
+def test_each_unit_has_a_twin_on_the_other_output(sinks):
+    for k in range(1, 32):
+        assert sinks[f"MEP{k}"] == ("nmos", "0.5u", "0.5u", 1, "OUTP", f"THB{k}", f"E{k}", "VSS")
+        assert sinks[f"MEN{k}"] == ("nmos", "0.5u", "0.5u", 1, "OUTN", f"TH{k}", f"E{k}", "VSS")
+        assert sinks[f"MQ{k}"] == ("nmos", "1u", "4u", 5, f"E{k}", "VSS", "VSS", "VSS")
+
+
 def test_no_reference_or_pmos_is_left(sinks):
-    assert Counter(device[0] for device in sinks.values()) == {"nmos": 31 * 6}
+    assert Counter(device[0] for device in sinks.values()) == {"nmos": 31 * 9}
     assert not any("PTRIM" in device for device in sinks.values())
 
 

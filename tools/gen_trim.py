@@ -5,8 +5,10 @@
 # Every trim unit is its own set of instances, so each draws its own mismatch.
 # A unit is the preamp tail's own cell, four in series by five in parallel:
 # the m=5 on each series device is the kit's MOS, which scales its mismatch.
-# The layout's dummies have every terminal on a rail, which LVS drops, so
-# they are not in the schematic.
+# Each unit has a twin node of the same capacitance, with no current, that
+# the opposite switches put on the other output, so each output carries the
+# same load at every code. The layout's dummies have every terminal on a
+# rail, which LVS drops, so they are not in the schematic.
 
 import argparse
 from pathlib import Path
@@ -70,7 +72,7 @@ def schematic():
 
     # units
     for k in range(1, UNITS + 1):
-        x = -100 + 420 * ((k - 1) % 8)
+        x = -100 + 620 * ((k - 1) % 8)
         y = -700 + 760 * ((k - 1) // 8)
         sheet.text(f"Unit {k}", x - 20, y - 60, 0.3)
         first = k == 1
@@ -78,6 +80,11 @@ def schematic():
                   note="on for code >= k, pulls OUTP down" if first else None)
         sheet.mos("nmos", f"MN{k}", x, y + 120, SWITCH, "OUTN", f"THB{k}", f"D{k}", "VSS",
                   note="on for code < k, pulls OUTN down" if first else None)
+        sheet.mos("nmos", f"MEP{k}", x + 200, y, SWITCH, "OUTP", f"THB{k}", f"E{k}", "VSS",
+                  note="twin on the output that the unit leaves" if first else None)
+        sheet.mos("nmos", f"MEN{k}", x + 200, y + 120, SWITCH, "OUTN", f"TH{k}", f"E{k}", "VSS")
+        sheet.mos("nmos", f"MQ{k}", x + 200, y + 260, CELL, f"E{k}", "VSS", "VSS", "VSS",
+                  m=PARALLEL, note="top cells of the unit, off: the twin's load" if first else None)
         nodes = [f"D{k}"] + [f"U{k}_{index}" for index in range(SERIES - 1, 0, -1)] + ["VSS"]
         notes = ["the tail's cell, 4 in series by 5 in parallel, about 1.2 tail cells",
                  "of current, flat with the output level, 1.25 % current sigma"]
