@@ -283,11 +283,16 @@ row p {
 # ------------------------------------------------------------------------------
 # Preamplifier loads
 # ------------------------------------------------------------------------------
-# Diode loads in two W 1 fingers each, interleaved with the cross-coupled pair.
+# Diode loads in four W 1 fingers each and the cross-coupled pair in two,
+# mirrored about the middle of the row.
 
 set load_dummy {p 1 2 VDD VDD VDD}
-row p [list $load_dummy {p 1 2 OUTN OUTN VDD} {p 1 2 OUTP OUTP VDD} {p 1 2 OUTN OUTP VDD} \
-           {p 1 2 OUTP OUTN VDD} {p 1 2 OUTP OUTP VDD} {p 1 2 OUTN OUTN VDD} $load_dummy] \
+set diode_n {p 1 2 OUTN OUTN VDD}
+set diode_p {p 1 2 OUTP OUTP VDD}
+set cross_n {p 1 2 OUTN OUTP VDD}
+set cross_p {p 1 2 OUTP OUTN VDD}
+row p [list $load_dummy $diode_n $diode_p $cross_n $cross_p $diode_p $diode_n \
+           $diode_n $diode_p $cross_p $cross_n $diode_p $diode_n $load_dummy] \
     group loads
 
 # ------------------------------------------------------------------------------

@@ -51,25 +51,25 @@ C {lab_pin.sym} 280 40 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {matched to M1} 300 30 0 0 0.2 0.2 {}
 
 T {Loads} 200 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -360 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -360 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -360 0 0 {name=l19 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 280 -390 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -330 0 1 {name=l21 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 280 -360 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {2 um long diode, sets the output common mode} 300 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -260 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 um wide diode: keeps the output common mode high enough for the pair at ff, 1.08 V, 85 C with the trim sinks} 300 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -260 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -260 0 0 {name=l23 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 280 -290 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -230 0 1 {name=l25 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 280 -260 0 1 {name=l26 sig_type=std_logic lab=VDD}
 T {matched to M3} 300 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -360 0 0 {name=M5 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -360 0 0 {name=M5 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -360 0 0 {name=l27 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 680 -390 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 -330 0 1 {name=l29 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 680 -360 0 1 {name=l30 sig_type=std_logic lab=VDD}
-T {cross-coupled, half the diode: doubles the gain to about 8} 700 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -260 0 0 {name=M6 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled, half the diode: doubles the gain to about 7} 700 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -260 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -260 0 0 {name=l31 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 680 -290 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 -230 0 1 {name=l33 sig_type=std_logic lab=OUTP}
