@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from alder import bench, ngspice
-from alder.comparator import (EDGE, LINES, SHUNT, TRIM_BITS, at_condition,
+from alder.comparator import (EDGE, LINES, SOLVER, TRIM_BITS, at_condition,
                               comparator_levels, decode_all)
 from alder.netlist import comparator_netlist
 from alder.ngspice import SimulationError
@@ -231,7 +231,7 @@ def comparator_deck(header, netlist, root, vdd, temp, code, decoder, latch, cont
     # of the extracted layout can meet a singular step in gmin stepping
     # without a shunt on every node.
     lines += [
-        f".option sparse rshunt={SHUNT}",
+        f".option sparse {SOLVER}",
         f"VSUP  vdd  0 dc {vdd}",
         f"VTOPN topn 0 dc {bench.VCM} ac 1",
         f"VTOPP topp 0 dc {bench.VCM} ac 0",
@@ -288,10 +288,11 @@ def _balance(data, *columns):
 
 
 def trim_control(data):
-    # The code is the inner sweep. A step between neighbouring codes moves
-    # one trim line and needs about a third of the iterations of a step in
-    # input.
-    return [f"dc vcode 0 {CODES - 1} 1 " + _sweep()] + _balance(data, "code")
+    # The input is the inner sweep, so the code, which moves two trim lines
+    # and four switches at once, changes 31 times and not 400. With the code
+    # inner, gmin stepping at the slow corner met a singular matrix on a
+    # trim unit's node (design notes, section 2.13).
+    return [f"dc {_sweep()} vcode 0 {CODES - 1} 1"] + _balance(data, "code")
 
 
 CORNER_VALUES = ("current_topp", "current_topn", "integration", "preamp_gain",

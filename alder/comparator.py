@@ -20,7 +20,11 @@ FATAL_ANY_CASE = re.compile(FATAL.pattern, re.M | re.I)
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 RAIL_SHARE = 0.1           # a settled COMP lies this share of VDD from a rail
-SHUNT = "1e10"             # ohm on every node of a comparator deck (design notes, section 2.13)
+# A trim unit's drain hangs on a saturated stack and its switches, which
+# leaves it near singular in a direct Newton start or a sweep step, so every
+# comparator deck shunts each node with 10 Gohm and starts each operating
+# point with gmin stepping (design notes, section 2.13).
+SOLVER = "rshunt=1e10 noopiter"
 
 # ------------------------------------------------------------------------------
 # Bench conditions
@@ -298,9 +302,8 @@ def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
         "XDUT topp topn lck " + " ".join(LINES) + " comp vdd 0 alder_comparator",
         # An input within microvolts of the trip point leaves the latch
         # metastable, and without a shunt on every node the step control
-        # then fails. A trim unit's stack nodes hang on a saturated stack
-        # and an open switch, where 1 Tohm still left the matrix singular.
-        f".option rshunt={SHUNT}",
+        # then fails.
+        f".option {SOLVER}",
         "XLOAD compb comp vdd 0 sg13g2_inv_1",
         # The SR latch has a metastable DC solution, which resolves so fast in
         # the first reset phase that the step control can fail. A nodeset is

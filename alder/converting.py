@@ -10,7 +10,7 @@ import numpy as np
 
 from alder import bench
 from alder.blocks import read_table
-from alder.comparator import LINES, SHUNT, TOP_CAP, TOP_RES, at_condition, comparator_levels
+from alder.comparator import LINES, SOLVER, TOP_CAP, TOP_RES, at_condition, comparator_levels
 from alder.ngspice import SimulationError
 
 # ------------------------------------------------------------------------------
@@ -182,7 +182,7 @@ def deck(header, netlist, root, vdd, temp, lines, cycles, data, step=1e-9):
         "XLOAD compb comp vdd 0 sg13g2_inv_1",
         # The latch can start metastable, so the SR latch is held at COMP = 0
         # through the operating point, and every node has a 1 Tohm shunt.
-        f".option rshunt={SHUNT}",
+        f".option {SOLVER}",
         f".ic v(comp)=0 v(xdut.xlatch.compb)={vdd}",
         ".control",
         "set numdgt=10",
