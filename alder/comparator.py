@@ -10,7 +10,7 @@ from pathlib import Path
 
 from alder.bench import VCM
 from alder.netlist import DRAWN, comparator_netlist, defines
-from alder.ngspice import FATAL, SimulationError
+from alder.ngspice import FATAL, SimulationError, fatal_line
 from alder.ngspice import run as ngspice_run
 from alder.trim import TrimError, trim
 
@@ -159,11 +159,9 @@ class Session:
     def _check(self, start, what):
         if self.exited is not None:
             raise SimulationError(f"ngspice exited ({self.exited}) during {what}")
-        text = "\n".join(self.output[start:])
-        match = FATAL_ANY_CASE.search(text)
-        if match:
-            line = text[match.start():text.find("\n", match.start())]
-            raise SimulationError(f"{what}: '{line.strip()}'")
+        line = fatal_line("\n".join(self.output[start:]), FATAL_ANY_CASE)
+        if line is not None:
+            raise SimulationError(f"{what}: '{line}'")
 
     def load(self, lines):
         start = len(self.output)

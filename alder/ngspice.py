@@ -15,6 +15,14 @@ ASSIGNMENT = re.compile(r"^\s*([^\s=]+)\s*=\s*(.*?)\s*$")
 FATAL = re.compile(r"^(Error|ERROR)\b|timestep too small|singular matrix|"
                    r"could not find a valid modelname|no such vector", re.M)
 
+# A direct Newton step of an operating point or a DC sweep point can meet a
+# singular matrix, after which ngspice solves that point by gmin or source
+# stepping. Such a warning is recovered when the next stepping note after it
+# says completed; one followed by a failed stepping, or by none, voids the
+# run.
+SINGULAR = re.compile(r"singular matrix", re.I)
+STEPPING = re.compile(r"stepping (completed|failed)", re.I)
+
 
 class SimulationError(RuntimeError):
     pass
@@ -51,6 +59,22 @@ def run_dir():
 # One batch run
 # ------------------------------------------------------------------------------
 
+def fatal_line(text, pattern=FATAL, allowed=()):
+    """The first line of TEXT that voids a run, or None. A singular-matrix
+    warning that a completed gmin or source stepping follows is not one."""
+    for match in pattern.finditer(text):
+        end = text.find("\n", match.start())
+        line = text[match.start():end if end >= 0 else len(text)]
+        if any(re.search(expression, line) for expression in allowed):
+            continue
+        if SINGULAR.search(line):
+            after = STEPPING.search(text, match.end())
+            if after and after.group(1).lower() == "completed":
+                continue
+        return line.strip()
+    return None
+
+
 def run(deck, name, workdir=None, timeout=1800, allowed=()):
     """Write DECK as NAME.sp, run ngspice in batch mode and return its log.
 
@@ -70,10 +94,9 @@ def run(deck, name, workdir=None, timeout=1800, allowed=()):
     log_path.write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
-    for match in FATAL.finditer(log):
-        line = log[match.start():log.find("\n", match.start())]
-        if not any(re.search(pattern, line) for pattern in allowed):
-            raise SimulationError(f"{name}: '{line.strip()}' in {log_path}")
+    line = fatal_line(log, allowed=allowed)
+    if line is not None:
+        raise SimulationError(f"{name}: '{line}' in {log_path}")
     return log
 
 

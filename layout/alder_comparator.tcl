@@ -126,13 +126,13 @@ proc row {kind devices args} {
 # ------------------------------------------------------------------------------
 # Tail and bias array
 # ------------------------------------------------------------------------------
-# 266 tail and 43 bias cells of W 1 L 4, sharing gate and source, fill a
+# 261 tail and 43 bias cells of W 1 L 4, sharing gate and source, fill a
 # 24 x 13 core in a ring of dummies. Each slot takes the group furthest behind
 # its share, so the groups spread evenly over the core.
 
 set cell_columns 24
 set cell_rows    13
-set groups {tail 266 bias 43 spare 3}
+set groups {tail 261 bias 43 spare 8}
 set drains {tail xpre.tail bias NBIAS spare VSS}
 set slots [expr {$cell_columns * $cell_rows}]
 foreach {group size} $groups { set placed($group) 0 }

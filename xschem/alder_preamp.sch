@@ -29,12 +29,12 @@ C {lab_pin.sym} -380 40 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {43 units of the trim sink cell} -360 30 0 0 0.2 0.2 {}
 
 T {Tail} -100 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 40 0 0 {name=MT l=4u w=1u ng=1 m=266 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 40 0 0 {name=MT l=4u w=1u ng=1 m=261 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 40 0 0 {name=l7 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} -20 10 0 1 {name=l8 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 70 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 40 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {266 cells set the trim step near 0.66 mV} 0 30 0 0 0.2 0.2 {}
+T {261 cells set the trim step near 0.67 mV, inside the span and step window at every corner} 0 30 0 0 0.2 0.2 {}
 
 T {Input pair} 200 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -100 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
