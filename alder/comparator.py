@@ -22,9 +22,8 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 RAIL_SHARE = 0.1           # a settled COMP lies this share of VDD from a rail
 # A trim unit's drain hangs on a saturated stack and its switches, which
 # leaves it near singular in a direct Newton start or a sweep step, so every
-# comparator deck shunts each node with 10 Gohm and starts each operating
-# point with gmin stepping (design notes, section 2.13).
-SOLVER = "rshunt=1e10 noopiter"
+# comparator deck shunts each node with 10 Gohm (design notes, section 2.13).
+SOLVER = "rshunt=1e10"
 
 # ------------------------------------------------------------------------------
 # Bench conditions

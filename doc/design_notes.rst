@@ -156,6 +156,99 @@ and the fix that was taken.
    generated subcircuit under 100 ports. The same run then read the trip
    point at 0.3298 mV and a decision time of 2.95 ns at tt.
 
+2.11 Trim sinks of the tail's own cell
+   The PMOS trim sources lost their VSD in conversion (section 3.10). The
+   trim is now 31 NMOS sinks beside the tail, each the tail's own cell
+   (W 1 L 4 on NBIAS) four in series by five in parallel, steered to OUTP by
+   an NMOS 0.5/0.5 switch on TH[k] and to OUTN by one on THB[k]. The PTRIM
+   reference and its replica are gone. In an operating-point probe (model,
+   run by hand), a four-by-four stack carried 0.80 to 0.84 of one cell's
+   current at equal drain voltage over tt, ss and ff at 0, 27 and 85 C, so
+   the unit tracks the tail over process, unlike the cells of other
+   geometries in section 2.6. With four in parallel and 256 tail cells the
+   step was 0.5482 mV and the span 8.387 mV (``signoff sim
+   signoff/alder.toml offset --corner tt --schematic --samples 0``), so the
+   unit has five in parallel (20 cells, about 1.25 % current sigma). The
+   drawn sinks sit in 32 rows above the tail array, one unit a row in
+   bit-reversed order, with the cells ordered by their place in the stack
+   so that the drain node stays short (12.4 fF in string order, 5.8 fF so).
+   Sections 2.14 and 2.15 changed the step again, and the tail is now 261
+   cells. On the merged extraction (``signoff sim signoff/alder.toml offset
+   --corner C --samples 0``) the step is 0.6722, 0.6733 and 0.6587 mV and
+   the span 10.237, 10.237 and 10.049 mV at tt, slow and fast.
+
+2.12 Drawn latch threshold off the preamp's
+   On the first extraction with the sinks, the decision bench gave no value
+   at tt, slow and fast (``signoff sim signoff/alder_comparator.toml
+   decision``): at 1 mV beyond the preamp balance the latch decided 0 both
+   ways, with 5.9 mV at its inputs at the latch edge. The untrimmed offset
+   on the extraction was 1.15 mV against 0.006 mV on the schematic. LCK's
+   gate track ran beside xlatch.outp only (3.11 fF against 1.62 fF to
+   xlatch.outn). LCK placed between the two tracks coupled 5.8 fF against
+   3.03 fF, because the gate stubs to LCK cross the lower track only. LCK
+   above both tracks and beside neither gives 0.52 against 0.56 fF, and an
+   untrimmed offset of 0.0645 mV on the extraction.
+
+2.13 Singular matrix at the trim units
+   With NMOS switches, a unit's drain node hangs on a saturated stack and
+   on switches that are nearly off whenever a Newton iterate puts the node
+   high. With 1 Tohm on every node, ngspice reported a singular matrix there
+   in the offset bench's trim sweep (tt sample 12, fast samples 6, 10 and
+   20, ``--samples 20``, extracted) and in a decision at slow, and the
+   benches stopped. On fast sample 10, 10 Gohm on every node removed the
+   warning, and the sweep's balance points moved by a smooth 0.48 uV a code
+   (at most 7.7 uV at the end codes, 0.07 % of the step, run by hand). The
+   comparator decks now shunt every node with 10 Gohm and sweep the code
+   outermost. Starting every operating point with gmin stepping
+   (``noopiter``) cleared the warning from the nominal slow sweep (run by
+   hand), but a sweep at tt still met one in the direct step of a sweep
+   point, which ngspice then solved by gmin stepping, and the sweep held all
+   416 points (``signoff sim signoff/alder.toml offset --corner tt
+   --samples 0``), so ``noopiter`` was left out. A singular-matrix warning is now read as recovered when
+   the next stepping note after it says completed, and it still voids the
+   run when stepping fails or never follows (tests/test_ngspice_log.py).
+   Transmission-gate switches would give the node a path at every level,
+   but need an n-well in every trim row, and were not drawn.
+
+2.14 Trim step in clocked decisions
+   The span and step rows read the trim's DC sweep with the latch in reset.
+   In a clocked decision both preamplifier outputs jump by about 28 mV at the
+   latch edge, and a code-dependent load on them turns part of that into a
+   differential. With the PMOS sources, bare comparator at tt (schematic,
+   trip points bisected to 5 uV, run by hand), codes 15 and 16 tripped at
+   -0.2856 and +0.2856 mV, a step of 0.571 mV against 0.660 mV in the DC
+   sweep, and codes 0 and 31 at -8.339 and +8.339 mV against a DC span of
+   10.314 mV. With all 31 sources off the trip still moved by 0.117 mV from
+   code 15 to 16, and 4 fF added on OUTP moved it by 0.065 to 0.10 mV. The
+   NMOS sinks moved it the other way: on the extraction at tt the clocked
+   span was 11.649 mV and the middle step 0.7031 mV against 10.157 and
+   0.6668 mV in the DC sweep, because a unit's drain node (5.8 fF) loads the
+   output that it sinks from. Each unit now has a twin, five of its top
+   cells held off on node xtrim.e, that two more switches put on the other
+   output, so each output carries 31 such nodes at every code. The offset
+   bench now also bisects the end codes on nominal devices. With the twins
+   the clocked and DC figures agree within 0.06 mV of span and 0.005 mV of
+   step: 10.292 and 10.237 mV, 0.668 and 0.6722 mV at tt; 10.288 and
+   10.237 mV, 0.668 and 0.6733 mV at slow; 10.102 and 10.049 mV, 0.6562
+   and 0.6587 mV at fast (``signoff sim signoff/alder.toml offset --corner C
+   --samples 0``, extracted).
+
+2.15 Pair starved at ff, 1.08 V, 85 C
+   The sinks draw their current through the loads, which lowers the output
+   common mode. With the 2/2 and 1/2 loads the crossing configuration gave
+   a pair VDS margin of -14.81 mV and a gain of 5.65 at fast_low
+   (``signoff sim signoff/alder_crossings.toml preamp_vcm --corner
+   fast_low``, schematic), the case that the binary trim met in section 2
+   of the design review. The loads are now 4/2 and 2/2, drawn as four and
+   two W 1 fingers a side: the margin is 91.01 mV and the gain 6.17 there,
+   and the six crossings give gains of 5.81 to 8.14 and margins of at
+   least 91.0 mV (pair) and 74.6 mV (tail). At slow the gain at VCM
+   0.475 V falls from 7.90 to 6.53 and the output common mode rises from
+   0.412 to 0.488 V (``signoff sim signoff/alder.toml preamp_vcm --corner
+   slow --schematic``). The twins and the wider loads took the DC step at
+   fast to 0.6479 mV and its span to 9.889 mV, so the tail went from 266
+   to 261 cells (section 2.11).
+
 3 Whole converter
 -----------------
 
@@ -292,6 +385,7 @@ and the fix that was taken.
    (trim_bias_swing) until the bias node is held (a clamp on the
    preamplifier's outputs or a cascode on the units) and the trim is
    measured in steady conversion.
+   Sections 3.10 and 3.11 measure and explain both.
 
 4 Build and test
 ----------------

@@ -13,8 +13,10 @@ that answers L2 was given to one more reviewer before it was built, who found
 T1 to T6. The plan for the drawn comparator, the model and the register's
 remaining logic was reviewed before they were built, which added N1 to N5.
 N1 and N4 are listed here. N2, N3 and N5 were answered with the drawn
-comparator (rows R6, layout and L2). The status column gives the result of
-the covering bench, with the runs in section 2.
+comparator (rows R6, layout and L2). A review of the specification's
+landing added B1 to B4, and the plan for holding the trim in conversion was
+reviewed before it was built, which added V1 to V4. The status column gives
+the result of the covering bench, with the runs in section 2.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -240,6 +242,74 @@ the covering bench, with the runs in section 2.
      - The offset bench fails unless the threshold rises from code 0 to 31.
      - the offset bench
      - met
+
+   * - B1
+     - Every trim and offset row reads a comparator at rest, while in
+       conversion the PMOS sources' bias node moves by up to 12 mV and the
+       threshold at trim code 31 sits 2.2 mV from rest at the fifth
+       decision of code 991's sequence; the port step read 0.5976 mV.
+     - high
+     - Trim as NMOS sinks beside the tail, and a row on the threshold at
+       every decision of full-scale conversions (V1); the port step
+       explained (V3).
+     - row trim_converting (bench trim_converting), row port_step
+     - see 2
+   * - B2
+     - The decoder's 62 lines reach the trim switches straight from
+       XSPICE bridges, an ideal driver on an analog block.
+     - medium
+     - A kit buffer (sg13g2_buf_1) on every line, in two banks of 31
+       (design notes, section 2.10).
+     - tests/test_gen_decoder.py; every deck with the decoded comparator
+     - met
+   * - B3
+     - With Debian's Icarus 12 first on PATH the gate-level run leaves the
+       kit's flip-flops at x and six rows give no value.
+     - medium
+     - .ci/run puts an Icarus of version 13 or later first; the flow bench
+       fails on an older one (design notes, section 4.4).
+     - tests/test_flow_bench.py; the flow bench under Icarus 12 stops
+       with that reason
+     - met
+   * - B4
+     - The layout picture has no scale, no labels and 371 pixels of width.
+     - low
+     - 1100 pixels wide, a 20 um scale bar and labelled device groups from
+       boxes that the layout script writes.
+     - tests/test_layout_png.py, doc/alder_comparator_layout.png
+     - met
+   * - V1
+     - A threshold read at the last decision misses the bias swing, which
+       has recovered by then.
+     - high
+     - The threshold at every decision of conversions 991 and 31 at trim
+       codes 0, 15, 16 and 31, from the preamp's output at each latch edge
+       over its gain, held to 0.2 mV.
+     - row trim_converting at tt, slow and fast
+     - see 2
+   * - V2
+     - A row on a bias node's swing fails on NBIAS whatever the trim does.
+     - low
+     - No bias-swing row; trim_converting judges the effect.
+     - row trim_converting
+     - met
+   * - V3
+     - The port step's expected value assumed the DC sweep's step, and the
+       bias swing cannot explain 0.60 mV.
+     - medium
+     - The clocked comparator's own step is smaller than the DC sweep's
+       (design notes, sections 2.14 and 3.11); the port step is held to the
+       step at the converter's comparator pins over k within 3 %.
+     - row port_step (bench adc_trim)
+     - see 2
+   * - V4
+     - A lower cross-coupled ratio cannot keep PMOS trim sources saturated
+       once a residue passes about 70 mV.
+     - high
+     - NMOS sinks from each output, which stay saturated down to the
+       load's VDD - VSG (design notes, section 2.11).
+     - row trim_converting
+     - see 2
 
 2 Runs
 ------
