@@ -249,6 +249,20 @@ and the fix that was taken.
    fast to 0.6479 mV and its span to 9.889 mV, so the tail went from 266
    to 261 cells (section 2.11).
 
+2.16 Trim step against the resistor corner
+   With the tail at 261 cells the crossing configuration (``signoff sim
+   signoff/alder_crossings.toml offset --corner C``, nominal devices,
+   schematic) gave a step of 0.632 mV and a span of 9.643 mV at
+   fast_highres, against 10 mV, and a step of 0.6948 mV at slow_lowres,
+   against 0.7 mV. fast_low and slow_hot gave 10.051 and 10.236 mV of span.
+   The step follows the bias current, which the rppd corner sets, because
+   the pair is not deep in weak inversion, so its gm over current falls as
+   the current rises. The step is 10 % wider over the crossings than the
+   window that the span and the step with mismatch leave (8.5 %), so no
+   tail count meets both, and the row stays listed in signoff/pending. The
+   PMOS sources, fed from a replica of the tail, had kept the span at
+   10.09 mV there (design review, section 2).
+
 3 Whole converter
 -----------------
 
