@@ -512,16 +512,17 @@ def _written(path):
     return path.read_text()
 
 
-def trim_sweep(header, netlist, root, decoder, name="blocks_trim", workdir=None):
-    """(balance point in mV per code, the sweep's table) at the trim
-    condition: one nested DC sweep of preamp and trim with the latch in
-    reset, run as NAME in WORKDIR (the bench's folder by default). The
-    latch's own offset is the same at every code, so it drops out of every
-    difference between codes."""
+def trim_sweep(header, netlist, root, decoder, name="blocks_trim", workdir=None,
+               vdd=TRIM_VDD, temp=TRIM_TEMP):
+    """(balance point in mV per code, the sweep's table) at VDD and TEMP, the
+    trim condition unless given: one nested DC sweep of preamp and trim with
+    the latch in reset, run as NAME in WORKDIR (the bench's folder by
+    default). The latch's own offset is the same at every code, so it drops
+    out of every difference between codes."""
     workdir = Path(workdir) if workdir else ngspice.run_dir()
     table = workdir / f"{name}.data"
     table.unlink(missing_ok=True)
-    ngspice.run(comparator_deck(header, netlist, root, TRIM_VDD, TRIM_TEMP, 0, decoder, None,
+    ngspice.run(comparator_deck(header, netlist, root, vdd, temp, 0, decoder, None,
                                 trim_control(table.name)), name, workdir)
     text = _written(table)
     return trim_shifts(read_table(text, ("balance", "input", "code"))), text

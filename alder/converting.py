@@ -181,7 +181,7 @@ def deck(header, netlist, root, vdd, temp, lines, cycles, data, step=1e-9):
         "XDUT topp topn lck " + " ".join(LINES) + " comp vdd 0 alder_comparator",
         "XLOAD compb comp vdd 0 sg13g2_inv_1",
         # The latch can start metastable, so the SR latch is held at COMP = 0
-        # through the operating point, and every node has a 1 Tohm shunt.
+        # through the operating point, and every node has a shunt.
         f".option {SOLVER}",
         f".ic v(comp)=0 v(xdut.xlatch.compb)={vdd}",
         ".control",

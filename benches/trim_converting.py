@@ -16,19 +16,6 @@ from alder.netlist import describe                              # noqa: E402
 CODES = (0, 15, 16, 31)
 
 
-def rest_thresholds(header, netlist, root, vdd, temp, decoder, workdir):
-    """Preamp balance point per trim code at this corner (mV), from one
-    nested DC sweep with the latch in reset."""
-    table = workdir / "converting_rest.data"
-    table.unlink(missing_ok=True)
-    deck = blocks.comparator_deck(header, netlist, root, vdd, temp, 0, decoder, None,
-                                  blocks.trim_control(table.name))
-    ngspice.run(deck, "converting_rest", workdir)
-    if not table.is_file():
-        raise ngspice.SimulationError("ngspice wrote no converting_rest.data")
-    return blocks.trim_shifts(blocks.read_table(table.read_text(), ("balance", "input", "code")))
-
-
 def main():
     header, netlist = ngspice.header_and_netlist()
     root = Path.cwd()
@@ -39,7 +26,8 @@ def main():
     # The DC balance point only centres the probe levels. Each transient's
     # own rest cycles give the reference threshold and gain.
     decoder = decode_all(root, TRIM_VDD)
-    rest = rest_thresholds(header, netlist, root, vdd, temp, decoder, workdir)
+    rest, _ = blocks.trim_sweep(header, netlist, root, decoder, "converting_rest", workdir,
+                                vdd, temp)
 
     # one transient a trim code
     readings, seconds = {}, {}
