@@ -46,10 +46,12 @@ and the result share one register. Carrying the design to ten bits, a
      - At the slow corner the preamplifier's output common mode leaves an
        NMOS-input latch below threshold, and an SR latch loaded straight
        onto the StrongARM shifts its threshold with the last decision
-   * - A 5-bit offset trim of 31 unary current units, decoded from the pins
+   * - A 5-bit offset trim of 31 unary current sinks beside the tail,
+       decoded from the pins
      - Comparator offset of a few millivolts against a 1.95 mV LSB, with one
        unit changing between adjacent codes so that mismatch does not gather
-       at a carry
+       at a carry, and every unit saturated at every output swing of a
+       conversion
    * - Register and trim decoder in SystemVerilog, placed and routed by the
        kit's OpenROAD flow
      - The original draws each flip-flop as two transistor-level latches
@@ -103,13 +105,17 @@ typed by tools/gen_cdac.py, and the levels above are hand-written SPICE.
      - Three 5 x 0.13 um NMOS in series from each top plate to VCM
      - 74.8 ns at slow (design notes, section 3.6)
    * - alder_preamp
-     - NMOS pair with long-channel PMOS diode loads, tail mirror biased by
-       an rppd resistor from VDD
-     - gain 9.42 at tt (``make comparator-preamp``, schematic)
+     - NMOS pair with long-channel PMOS diode loads (4/2) and a
+       cross-coupled pair (2/2), a tail of 261 cells of W 1 L 4 biased by an
+       rppd resistor from VDD
+     - gain 6.95 at tt and 6.50 at slow, output common mode 0.622 and
+       0.490 V (``signoff sim signoff/alder.toml preamp_vcm --corner C
+       --schematic``)
    * - alder_trim
-     - 31 PMOS current units of 1 x 28 um, each steered to OUTP or OUTN,
-       biased from a replica that 59 tail cells feed
-     - step 0.674 mV at the comparator's input (section 5.1)
+     - 31 NMOS sinks, each the tail's cell four in series by five in
+       parallel, steered to OUTP or OUTN by NMOS switches, each with a twin
+       node that loads the other output
+     - step 0.6722 mV at tt on the extraction (section 5.1)
    * - alder_latch
      - PMOS-input StrongARM reset low, equal inverters, SR latch
      - decision 4.94 ns at 1 mV, slow (CI, extracted)
@@ -125,7 +131,8 @@ typed by tools/gen_cdac.py, and the levels above are hand-written SPICE.
      - all 1024 codes in consecutive conversions pass (CI, RTL)
    * - trim decoder
      - TRIM[4:0] to a thermometer of 31 lines and their complements
-       (rtl/alder_trim_decoder.sv), simulated as Yosys's gate mapping
+       (rtl/alder_trim_decoder.sv), simulated as Yosys's gate mapping, each
+       line driven into the trim by a kit buffer (sg13g2_buf_1)
      - every code gives the thermometer (CI, RTL)
 
 The register and the decoder form one routed block, alder_digital. The
@@ -324,8 +331,10 @@ units go to VSS, so the procedure trims at that input. A trim at Vd = 0
 through DOUT would leave about half an LSB of offset.
 
 1. Power the part and wait at least 4 us before the first conversion that
-   counts. The trim's bias node carries about 20 pF and settles in about
-   that time (design notes, section 3.8).
+   counts. The trim's sinks hang on the preamplifier's own bias, which
+   settled in about 0.3 us with the binary trim (design notes, section
+   3.8). A power-up run was not repeated with the sinks, so the 4 us of the
+   PMOS trim is kept.
 2. Apply Vd = +0.977 mV.
 3. Starting from the middle codes, step TRIM until DOUT[9] changes. The two
    codes around the change bracket the 511/512 boundary.
@@ -574,24 +583,26 @@ for its reference branch (design review, case T5).
 The preamplifier, trim and latch are drawn as one cell, alder_comparator,
 by a Magic script (layout/alder_comparator.tcl, ``make layout``). The input
 pair is a common centroid (ABBA BAAB) with dummies, and the diode and
-cross-coupled loads are interleaved. The 256 tail, 43 bias and 59 reference
-cells share one 24 x 15 array inside a ring of dummies. The 31 trim units
-lie between the replica's 64 cells in bit-reversed order, with dummy rows
-and ends, and the StrongARM is mirrored about its middle. The rppd bias
-resistor is seven straight bars.
+cross-coupled loads are interleaved and mirrored about the middle of their
+row. The 261 tail and 43 bias cells share one 24 x 13 array inside a ring of
+dummies. The trim lies above it as one array of 32 rows, one unit a row in
+bit-reversed order (row 31 a dummy), each row holding the unit's four
+switches, its twin's five cells and its 20 cells ordered by their place in
+the stack, between dummy cells and under and over dummy rows. The
+StrongARM is mirrored about its middle, and the rppd bias resistor is
+seven straight bars.
 
-The cell is 187 x 505 um, most of it the trim's 1 x 28 um units. In the CI
-run of commit 98c6bb0 (``signoff run signoff/alder_comparator.toml``) it had
-no DRC violation in the kit's deck, LVS matched 127 devices and 68 ports,
-and its area was 94,658 um2. The extraction holds 718 transistors, merged
-into 130 devices, and 3684 fF of wiring. The project's own count of LU.b
-and wide-line spacing finds no violation (row kit_rule_violations).
+The cell is 176.1 x 583.9 um (102,812 um2), most of it the trim array
+(147 x 421 um). The merged extraction holds 320 devices and 1831 fF of
+extracted capacitance. The project's own count of LU.b and wide-line
+spacing finds no violation (row kit_rule_violations).
 
 .. figure:: alder_comparator_layout.png
    :width: 280
 
    alder_comparator, rendered from its GDS by tools/layout_png.py
-   (``make layout-png``).
+   (``make layout-png``), with its device groups boxed and a 20 um scale
+   bar.
 
 10 Known limits
 ---------------
