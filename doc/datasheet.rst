@@ -623,24 +623,24 @@ one does.
        within 20 um of a tie. This was read, not run on a planted layout.
        The project's kit_rules bench stands in and counts 0 of each on the
        drawn comparator.
-   * - trim_bias_swing
-     - The trim's bias node swings by about 10 mV either way within each
-       conversion (0.677 to 0.697 V on mismatch sample 2 at tt, schematic),
-       so the trim's correction moves by about a fifth during a conversion,
-       up to about 2 mV at the ends of the trim range. Later conversions see
-       the 511/512 boundary more than 60 uV away from the first
-       conversion's, and the trim and offset rows are measured on the static
-       comparator. Through the ports the step between the bracketing codes
-       is 0.60 mV on both mismatch samples against 0.674 mV at the
-       comparator's own pins, which is not yet explained. The cure is to
-       hold the node (a clamp on the preamplifier's outputs or a cascode on
-       the units) and measure the trim in steady conversion (design notes,
-       section 3.9).
+   * - alder_crossings:spec:trim_span
+     - The trim's step follows the bias current, which the resistor corner
+       moves, so at fast devices with high-resistance passives (27 C,
+       1.2 V, schematic) the span is 9.643 mV against 10 mV, while the step
+       reaches 0.6948 mV at slow devices with low-resistance passives. No
+       tail count fits both (design notes, section 2.16).
+   * - dac_array_drawn
+     - The DAC array is not drawn yet, and its configuration for the locked
+       limits of the drawn array does not exist.
+   * - verilog_a_view
+     - The Verilog-A view of the converter is not built yet.
+   * - split_capacitor_dac
+     - The split-capacitor array is not built yet.
 
 Four more limits hold for the design as built.
 
-- A part's first conversions after power-up are not valid, while the trim's
-  bias node settles (section 6, step 1).
+- A part's first conversions after power-up are not counted, while the
+  bias settles (section 6, step 1).
 - The comparator's noise is an estimate from .noise, because ngspice has no
   periodic noise analysis and its devices are silent in transient.
 - The SNDR and DNL are the model's. It takes the comparator's input as its

@@ -401,6 +401,59 @@ and the fix that was taken.
    measured in steady conversion.
    Sections 3.10 and 3.11 measure and explain both.
 
+3.10 Threshold while converting
+   The trim_converting bench reads the comparator's threshold at every
+   decision of conversions 991 and 31 at trim codes 0, 15, 16 and 31, one
+   transient a code. The plates are fed through 100 ohm into the 10.24 pF
+   arrays with the ideal register's residues times k = 0.953, and LCK
+   through 50 ohm with 0.5 ns edges at 2.6 MHz. The preamplifier sits at a
+   rail for the first trials, so its output says nothing about the
+   threshold there. The plates were first moved to the rest threshold
+   +-1 mV for the last 40 ns before each falling edge, which read 56 mV at
+   the second decision at codes 15 and 16 alike, because the preamplifier
+   needs most of the 192 ns high phase to recover from a rail. A read
+   decision now holds the probe level from its rising LCK edge to 20 ns
+   after its falling edge, which is the decision of a neighbouring code
+   whose residue there lies near the threshold, and then its residue for
+   the rest of the evaluation. When every decision was read so, the high
+   phases of the earlier decisions were missing from the history and code
+   31 read 1.31 mV at tt, so each conversion now runs five times and copy k
+   reads decisions k + 1 and k + 6. In runs by hand at tt and code 31
+   (extracted, PMOS trim), two copies read 2.69 mV, three 3.11 mV, and five
+   and ten copies both 3.337 mV. A largest step of 0.25 ns instead of 1 ns
+   moved no reading by more than 0.0015 mV. The gain and the rest threshold
+   come from four rest cycles at the DC balance point +-1 mV in the same
+   transient.
+
+   On the PMOS-source trim the row failed at every corner (``signoff sim
+   signoff/alder.toml trim_converting --corner C``, extracted): 3.382,
+   4.351 and 3.048 mV at tt, slow and fast, each at decision 4 of
+   conversion 991 at code 0 or of conversion 31 at code 31, where every
+   unit feeds the output that goes to the rail, against 0.08 mV at codes 15
+   and 16. The schematic read 2.666 mV at tt. @@AFTER_CONVERTING@@
+
+3.11 Trim step through the ports
+   Through the ports the step between the trim's bracketing codes read
+   0.5976 mV at tt, on nominal devices and on both mismatch samples, and it
+   was compared with the DC sweep's 0.66 to 0.674 mV over k. The clocked
+   comparator steps less than its DC sweep (section 2.14): with the PMOS
+   sources the bare comparator's codes 15 and 16 tripped 0.571 mV apart
+   (0.574 mV with the converter's 192 ns phases). In the port-decision deck
+   (nominal, schematic, run by hand with the top plates saved), TOPN - TOPP
+   at the first latch edge moved 0.9528 times the port input, against
+   Cs / (Cs + Cp) = 0.9532 from the block runs, the trim lines sat at the
+   rails, and the trim bias was 0.6807 V at both codes, 2.9 mV below its
+   operating point. The ports therefore read the clocked step over k
+   (0.5713 / 0.9532 = 0.5993 mV, within the 12 uV bisection of 0.5977 mV).
+   adc_trim now prints the port step, the step at the converter's own
+   comparator pins (TOPN - TOPP 1 ns before the first latch edge at each
+   bracketing code's boundary) and k, and row port_step holds
+   100 x |port step / (pin step / k) - 1| to 3 %. On the PMOS trim it read
+   0.138 and 0.151 % on the two samples (``signoff sim signoff/alder.toml
+   adc_trim --corner tt --samples 2``, schematic). The bare comparator's
+   deck draws other mismatch values, and its step read 0.5391 mV on both
+   samples, 5.7 % off, so the row does not use it. @@AFTER_PORT@@
+
 4 Build and test
 ----------------
 

@@ -62,10 +62,12 @@ the same run.
 | model_tracking (own) | at most 0.195 mV       | 0.045 mV (fast)                               | model and schematic |
 | gate_level (own)    | 0                       | 0 failures, 1024 codes                        | routed    |
 
-Two items stay open in signoff/pending, and CI prints them: the trim's bias
-node swings within each conversion (trim_bias_swing), and the kit's DRC deck
-misses two of the specification's rules, for which the project's own count
-stands in (kit_deck_rules).
+Five items stay open in signoff/pending, and CI prints them. The kit's DRC
+deck misses two of the specification's rules, for which the project's own
+count stands in (kit_deck_rules). The trim's span misses 10 mV at one
+crossing of the ranges, fast devices with high-resistance passives
+(alder_crossings:spec:trim_span). The drawn DAC array, the Verilog-A view
+and the split-capacitor array are not built yet.
 
 ## Building and testing
 
