@@ -240,12 +240,12 @@ and the fix that was taken.
    (``signoff sim signoff/alder_crossings.toml preamp_vcm --corner
    fast_low``, schematic), the case that the binary trim met in section 2
    of the design review. The loads are now 4/2 and 2/2, drawn as four and
-   two W 1 fingers a side: the margin is 91.01 mV and the gain 6.17 there,
-   and the six crossings give gains of 5.81 to 8.14 and margins of at
-   least 91.0 mV (pair) and 74.6 mV (tail). At slow the gain at VCM
-   0.475 V falls from 7.90 to 6.53 and the output common mode rises from
-   0.412 to 0.488 V (``signoff sim signoff/alder.toml preamp_vcm --corner
-   slow --schematic``). The twins and the wider loads took the DC step at
+   two W 1 fingers a side: the margin is 91.01 mV and the gain 6.17 there.
+   In the clean-clone CI run of commit d8a0273 the six crossings gave a
+   gain of at least 5.784 and margins of at least 92.56 mV (pair) and
+   75.20 mV (tail). At slow the gain at VCM 0.475 V falls from 7.90 to 6.50
+   and the output common mode rises from 0.412 to 0.490 V (``signoff sim
+   signoff/alder.toml preamp_vcm --corner slow --schematic``). The twins and the wider loads took the DC step at
    fast to 0.6479 mV and its span to 9.889 mV, so the tail went from 266
    to 261 cells (section 2.11).
 

@@ -417,6 +417,22 @@ with the change that followed.
      - ``signoff sim offset`` (20 samples at each of tt, slow and fast)
      - largest step between adjacent codes with mismatch: 0.686 mV on the schematic and 0.688 mV on the extracted layout (tt, sample 12; 60 values from 0.669 to 0.688). Met at the first attempt with the unary trim, so no further attempt was recorded
      - at most 0.7 mV
+   * - B1, V1, V4
+     - ``signoff sim trim_converting --corner C`` (extracted)
+     - PMOS trim: 3.382, 4.351 and 3.048 mV at tt, slow and fast, decision 4 at code 0 or 31; NMOS sinks: @@CONV_ROW@@
+     - at most 0.2 mV
+   * - B2
+     - ``signoff sim decision --corner tt`` with the decoder's lines through kit buffers
+     - with all 62 buffers in one subcircuit of 126 ports every line sat near 2 mV and the trip point at code 16 read 0.0003 mV; in two banks of 31 it read 0.3298 mV and the decision took 2.95 ns (PMOS trim, schematic)
+     - the trim lines at the rails
+   * - B3
+     - ``signoff sim flow`` with Icarus 13 first on PATH, and with Debian's Icarus 12 first
+     - 0 gate-level failures under Icarus 13; under Icarus 12 the bench stops with "the iverilog first on PATH is older than 13"
+     - a clear failure, never a silent pass
+   * - V3
+     - ``signoff sim adc_trim --corner tt --samples 2`` (schematic)
+     - PMOS trim: port step 0.5977 mV on both samples, pin step 0.5688 and 0.5689 mV, k 0.9530 and 0.9533, error 0.138 and 0.151 %; NMOS sinks: @@PORT_ROW@@
+     - at most 3 %
    * - L3
      - ``make logic`` (RTL); ``make flow`` (routed netlist, Icarus with the kit's cell models); the fault by hand: the patch applied to a copy of rtl/, tb/ and benches/, then benches/logic.py run there
      - 0 failures over all 1024 codes in both, with DOUT read after every rising and falling edge on the RTL and at each of its changes on the routed netlist. Under shift_from_below the register bench reports 17454 failures. The routed netlist of the multiplexed output gave 1017 failures, DOUT changing two to four times at edge 11 (design notes, section 1.8). The synthesised register drives every DOUT bit from a flip-flop's Q (tests/test_register_structure.py)
