@@ -629,6 +629,13 @@ one does.
        1.2 V, schematic) the span is 9.643 mV against 10 mV, while the step
        reaches 0.6948 mV at slow devices with low-resistance passives. No
        tail count fits both (design notes, section 2.16).
+   * - alder:spec:trim_converting
+     - Within a conversion the threshold moves from rest by up to 0.6049,
+       1.3529 and 0.5631 mV at tt, slow and fast, against 0.2 mV, at every
+       trim code (clean-clone CI run of commit d8a0273, extracted; design
+       notes, section 3.10).
+   * - ci_cpu_budget
+     - CI takes more than its 200 CPU-minutes with the NMOS-sink trim.
    * - dac_array_drawn
      - The DAC array is not drawn yet, and its configuration for the locked
        limits of the drawn array does not exist.

@@ -430,7 +430,15 @@ and the fix that was taken.
    4.351 and 3.048 mV at tt, slow and fast, each at decision 4 of
    conversion 991 at code 0 or of conversion 31 at code 31, where every
    unit feeds the output that goes to the rail, against 0.08 mV at codes 15
-   and 16. The schematic read 2.666 mV at tt. @@AFTER_CONVERTING@@
+   and 16. The schematic read 2.666 mV at tt. On the NMOS sinks, in the clean-clone
+   CI run of commit d8a0273 (extracted), the row still fails: 0.6049,
+   1.3529 and 0.5631 mV at tt, slow and fast, at decision 2 or 3, and at
+   codes 15 and 16 too (0.4311, 1.1260 and 0.1492 mV), so the shift no
+   longer follows the trim's share of current. It stays listed in
+   signoff/pending after this first attempt. A suspected cause, not yet run:
+   the NMOS switches of the units on the output that sits at the rail cut
+   off, and their unit and twin nodes recharge from that output after it.
+   Each code took 328 to 434 s of ngspice CPU in that run.
 
 3.11 Trim step through the ports
    Through the ports the step between the trim's bracketing codes read
@@ -452,7 +460,9 @@ and the fix that was taken.
    0.138 and 0.151 % on the two samples (``signoff sim signoff/alder.toml
    adc_trim --corner tt --samples 2``, schematic). The bare comparator's
    deck draws other mismatch values, and its step read 0.5391 mV on both
-   samples, 5.7 % off, so the row does not use it. @@AFTER_PORT@@
+   samples, 5.7 % off, so the row does not use it. The
+   row was not run to its end on the NMOS sinks within the session that
+   built them, so its figure there comes from the next CI run.
 
 4 Build and test
 ----------------

@@ -286,7 +286,7 @@ the result of the covering bench, with the runs in section 2.
        codes 0, 15, 16 and 31, from the preamp's output at each latch edge
        over its gain, held to 0.2 mV.
      - row trim_converting at tt, slow and fast
-     - see 2
+     - missed, pending
    * - V2
      - A row on a bias node's swing fails on NBIAS whatever the trim does.
      - low
@@ -419,7 +419,7 @@ with the change that followed.
      - at most 0.7 mV
    * - B1, V1, V4
      - ``signoff sim trim_converting --corner C`` (extracted)
-     - PMOS trim: 3.382, 4.351 and 3.048 mV at tt, slow and fast, decision 4 at code 0 or 31; NMOS sinks: @@CONV_ROW@@
+     - PMOS trim: 3.382, 4.351 and 3.048 mV at tt, slow and fast, decision 4 at code 0 or 31; NMOS sinks: 0.6049, 1.3529 and 0.5631 mV at decision 2 or 3, also at codes 15 and 16 (CI run of d8a0273); missed, listed in signoff/pending
      - at most 0.2 mV
    * - B2
      - ``signoff sim decision --corner tt`` with the decoder's lines through kit buffers
@@ -431,7 +431,7 @@ with the change that followed.
      - a clear failure, never a silent pass
    * - V3
      - ``signoff sim adc_trim --corner tt --samples 2`` (schematic)
-     - PMOS trim: port step 0.5977 mV on both samples, pin step 0.5688 and 0.5689 mV, k 0.9530 and 0.9533, error 0.138 and 0.151 %; NMOS sinks: @@PORT_ROW@@
+     - PMOS trim: port step 0.5977 mV on both samples, pin step 0.5688 and 0.5689 mV, k 0.9530 and 0.9533, error 0.138 and 0.151 %; NMOS sinks: not run to its end within the session that built the sinks
      - at most 3 %
    * - L3
      - ``make logic`` (RTL); ``make flow`` (routed netlist, Icarus with the kit's cell models); the fault by hand: the patch applied to a copy of rtl/, tb/ and benches/, then benches/logic.py run there

@@ -62,12 +62,15 @@ the same run.
 | model_tracking (own) | at most 0.195 mV       | 0.045 mV (fast)                               | model and schematic |
 | gate_level (own)    | 0                       | 0 failures, 1024 codes                        | routed    |
 
-Five items stay open in signoff/pending, and CI prints them. The kit's DRC
-deck misses two of the specification's rules, for which the project's own
-count stands in (kit_deck_rules). The trim's span misses 10 mV at one
-crossing of the ranges, fast devices with high-resistance passives
-(alder_crossings:spec:trim_span). The drawn DAC array, the Verilog-A view
-and the split-capacitor array are not built yet.
+The table predates the NMOS-sink trim, which replaced the PMOS trim sources
+after that run. Seven items stay open in signoff/pending, and CI prints
+them. The kit's DRC deck misses two of the specification's rules, for which
+the project's own count stands in (kit_deck_rules). The threshold still
+moves by up to 1.35 mV within a conversion at slow against 0.2 mV
+(alder:spec:trim_converting), and the trim's span misses 10 mV at one
+crossing of the ranges (alder_crossings:spec:trim_span). CI exceeds its
+budget of 200 CPU-minutes (ci_cpu_budget). The drawn DAC array, the
+Verilog-A view and the split-capacitor array are not built yet.
 
 ## Building and testing
 
