@@ -460,9 +460,11 @@ and the fix that was taken.
    0.138 and 0.151 % on the two samples (``signoff sim signoff/alder.toml
    adc_trim --corner tt --samples 2``, schematic). The bare comparator's
    deck draws other mismatch values, and its step read 0.5391 mV on both
-   samples, 5.7 % off, so the row does not use it. The
-   row was not run to its end on the NMOS sinks within the session that
-   built them, so its figure there comes from the next CI run.
+   samples, 5.7 % off, so the row does not use it. On the
+   NMOS sinks with their twins, sample 1 of the clean-clone CI run of
+   commit d8a0273 read a port step of 0.6914 mV, a pin step of 0.6620 mV
+   and k = 0.95743, an error of 0.007 %, and left 0.334 mV at the boundary
+   (schematic); sample 2 had not ended when this was written.
 
 4 Build and test
 ----------------
