@@ -464,7 +464,7 @@ and the fix that was taken.
    NMOS sinks with their twins, sample 1 of the clean-clone CI run of
    commit d8a0273 read a port step of 0.6914 mV, a pin step of 0.6620 mV
    and k = 0.95743, an error of 0.007 %, and left 0.334 mV at the boundary
-   (schematic); sample 2 had not ended when this was written.
+   (schematic); sample 2 read an error of 0.007 % and 0.334 mV too.
 
 4 Build and test
 ----------------

@@ -431,7 +431,7 @@ with the change that followed.
      - a clear failure, never a silent pass
    * - V3
      - ``signoff sim adc_trim --corner tt --samples 2`` (schematic)
-     - PMOS trim: port step 0.5977 mV on both samples, pin step 0.5688 and 0.5689 mV, k 0.9530 and 0.9533, error 0.138 and 0.151 %; NMOS sinks: sample 1 of the CI run of d8a0273 reads a port step of 0.6914 mV, a pin step of 0.6620 mV, k 0.95743 and an error of 0.007 %; sample 2 had not ended
+     - PMOS trim: port step 0.5977 mV on both samples, pin step 0.5688 and 0.5689 mV, k 0.9530 and 0.9533, error 0.138 and 0.151 %; NMOS sinks: sample 1 of the CI run of d8a0273 reads a port step of 0.6914 mV, a pin step of 0.6620 mV, k 0.95743 and an error of 0.007 %, and sample 2 an error of 0.007 %
      - at most 3 %
    * - L3
      - ``make logic`` (RTL); ``make flow`` (routed netlist, Icarus with the kit's cell models); the fault by hand: the patch applied to a copy of rtl/, tb/ and benches/, then benches/logic.py run there
