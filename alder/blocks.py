@@ -97,6 +97,25 @@ def read_table(text, columns):
     return table
 
 
+def join_tables(texts):
+    """One table of the rows of TEXTS, wrdata tables that must share their
+    header line."""
+    if not texts:
+        raise SimulationError("no sweep table to join")
+    header, rows = None, []
+    for number, text in enumerate(texts, start=1):
+        lines = [line for line in text.splitlines() if line.strip()]
+        if len(lines) < 2:
+            raise SimulationError(f"sweep table {number} is empty")
+        if header is None:
+            header = lines[0]
+        elif lines[0].split() != header.split():
+            raise SimulationError(f"sweep table {number} has the columns '{lines[0].strip()}', "
+                                  f"not '{header.strip()}'")
+        rows += lines[1:]
+    return "\n".join([header] + rows) + "\n"
+
+
 # ------------------------------------------------------------------------------
 # Measurements from currents and sweeps
 # ------------------------------------------------------------------------------
@@ -287,12 +306,23 @@ def _balance(data, *columns):
            [f"wrdata {data} balance input " + " ".join(columns)]
 
 
+def trim_data(data, code):
+    """The table file of one code's sweep, beside DATA."""
+    path = Path(data)
+    return f"{path.stem}_{code}{path.suffix}"
+
+
 def trim_control(data):
-    # The input is the inner sweep, so the code, which moves two trim lines
-    # and four switches at once, changes 31 times and not 400. With the code
-    # inner, gmin stepping at the slow corner met a singular matrix on a
-    # trim unit's node (design notes, section 2.13).
-    return [f"dc {_sweep()} vcode 0 {CODES - 1} 1"] + _balance(data, "code")
+    # One input sweep a code, each from its own operating point. A nested
+    # sweep steps all 62 trim lines at once between codes, which leaves
+    # Newton far from the solution, and dynamic gmin stepping then took 80 %
+    # of its iterations on the extracted comparator (design notes, section
+    # 2.17).
+    lines = []
+    for code in range(CODES):
+        lines += [f"alter vcode dc = {code}", f"dc {_sweep()}"]
+        lines += _balance(trim_data(data, code), "code")
+    return lines
 
 
 CORNER_VALUES = ("current_topp", "current_topn", "integration", "preamp_gain",
@@ -520,11 +550,14 @@ def trim_sweep(header, netlist, root, decoder, name="blocks_trim", workdir=None,
     default). The latch's own offset is the same at every code, so it drops
     out of every difference between codes."""
     workdir = Path(workdir) if workdir else ngspice.run_dir()
-    table = workdir / f"{name}.data"
-    table.unlink(missing_ok=True)
+    data = f"{name}.data"
+    tables = [workdir / trim_data(data, code) for code in range(CODES)]
+    for path in tables:
+        path.unlink(missing_ok=True)
     ngspice.run(comparator_deck(header, netlist, root, vdd, temp, 0, decoder, None,
-                                trim_control(table.name)), name, workdir)
-    text = _written(table)
+                                trim_control(data)), name, workdir)
+    text = join_tables([_written(path) for path in tables])
+    (workdir / data).write_text(text)
     return trim_shifts(read_table(text, ("balance", "input", "code"))), text
 
 

@@ -297,3 +297,40 @@ def test_the_trim_lines_follow_the_decoder_and_the_comparator_draws_first():
     top = lines[max(index for index, line in enumerate(lines) if line.startswith(".ends")):]
     devices = [line.split()[0] for line in top if line.startswith(("X", "M"))]
     assert devices[0] == "XDUT" and len(devices) > 1
+
+
+# ------------------------------------------------------------------------------
+# Trim sweep one code at a time
+# ------------------------------------------------------------------------------
+
+def test_every_code_gets_its_own_sweep_and_table():
+    control = blocks.trim_control("trim.data")
+    alters = [line for line in control if line.startswith("alter vcode")]
+    sweeps = [line for line in control if line.startswith("dc ")]
+    tables = [line.split()[1] for line in control if line.startswith("wrdata")]
+    assert alters == [f"alter vcode dc = {code}" for code in range(blocks.CODES)]
+    assert len(sweeps) == blocks.CODES and all("vcode" not in line for line in sweeps)
+    assert tables == [f"trim_{code}.data" for code in range(blocks.CODES)]
+
+
+def test_joined_tables_read_as_the_nested_sweep():
+    per_code = [trim_table(codes=[code]) for code in range(blocks.CODES)]
+    joined = blocks.join_tables(per_code)
+    columns = ("balance", "input", "code")
+    read = blocks.trim_shifts(blocks.read_table(joined, columns))
+    nested = blocks.trim_shifts(blocks.read_table(trim_table(), columns))
+    assert read == pytest.approx(nested, abs=1e-9)
+    assert read[0] == pytest.approx(shift(0) * 1e3, abs=1e-6)
+    assert read[31] == pytest.approx(shift(31) * 1e3, abs=1e-6)
+
+
+def test_joining_tables_of_other_columns_fails():
+    other = table(("v-sweep", "balance", "input"), [(0.0, 0.0, 0.0)])
+    with pytest.raises(SimulationError, match="has the columns"):
+        blocks.join_tables([trim_table(codes=[0]), other])
+
+
+@pytest.mark.parametrize("texts", [[], [""], [trim_table(codes=[0]), " v-sweep balance\n"]])
+def test_joining_no_table_or_an_empty_one_fails(texts):
+    with pytest.raises(SimulationError):
+        blocks.join_tables(texts)
