@@ -34,6 +34,7 @@ TOP_RES = 100             # source resistance into each top plate (ohm)
 CLOCK_RES = 50            # clock source resistance (ohm)
 EDGE = 0.5e-9             # clock edge (s)
 RESET = 10e-9             # latch reset phase, LCK high (s)
+HOLD = 2e-9               # reset after the operating point of a one-evaluation run (s)
 EVALUATE = 10e-9          # latch evaluation phase, LCK low (s)
 STEP = 0.1e-9             # largest transient step (s)
 
@@ -315,8 +316,10 @@ def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
 class Comparator:
     """decide(code, volts) on the transistor comparator: volts is TOPN - TOPP,
     and the answer is COMP (1 when TOPN is above TOPP by more than the
-    threshold). Each decision is one transient that starts in the latch's
-    reset phase and reads COMP at the end of its second evaluation."""
+    threshold). Each decision is one transient from an operating point in the
+    latch's reset phase with the plates already at the input, and COMP is
+    read at the end of its one evaluation, as the converter reads a settled
+    preamplifier."""
 
     def __init__(self, header, netlist, root, vdd=1.2, temp=27, session=None, decoder=None):
         self.decoder = decoder or decode_all(root, vdd)
@@ -344,31 +347,44 @@ class Comparator:
             self.session.command(f"alter v{line} dc={self.vdd * bit}")
         self.code = code
 
-    def _clock(self, reset, evaluate):
+    def _clock(self, reset, evaluate, evaluations):
         high, low, edge = self.vdd, 0.0, EDGE
-        t1 = reset
-        t2 = t1 + evaluate
-        t3 = t2 + reset
-        points = [(0, high), (t1, high), (t1 + edge, low), (t2, low), (t2 + edge, high),
-                  (t3, high), (t3 + edge, low), (t3 + evaluate, low)]
-        return points, t3 + evaluate
+        points = [(0, high)]
+        start = 0.0
+        for number in range(evaluations):
+            if number:
+                points.append((start + edge, high))
+            fall = start + reset
+            points += [(fall, high), (fall + edge, low), (fall + evaluate, low)]
+            start = fall + evaluate
+        return points, start
 
     def _input_source(self, name, first, second, move):
         return (f"alter @{name}[pwl] = [ 0 {first:.9g} {move:.9g} {first:.9g} "
                 f"{move + EDGE:.9g} {second:.9g} ]")
 
-    def decide(self, code, volts, first=None, reset=RESET, evaluate=EVALUATE, step=STEP):
+    def decide(self, code, volts, first=None, reset=None, evaluate=EVALUATE, step=STEP):
+        """COMP of CODE at VOLTS. Without FIRST the run holds one evaluation,
+        HOLD after the operating point unless RESET is given. With FIRST it
+        holds two, each after RESET (10 ns unless given): the first sees
+        FIRST, the second VOLTS, and the second is read."""
         if not 0 <= code < 2 ** TRIM_BITS or int(code) != code:
             raise ValueError(f"trim code {code} is outside 0 to {2 ** TRIM_BITS - 1}")
-        first = volts if first is None else first
         if int(code) != self.code:
             self._lines(int(code))
-        # The first evaluation sees FIRST, and the input moves to VOLTS as the
-        # second reset phase begins.
+
+        if first is None:
+            reset = HOLD if reset is None else reset
+            evaluations = 1
+            first = volts
+        else:
+            reset = RESET if reset is None else reset
+            evaluations = 2
+        # The input moves from FIRST to VOLTS as the second reset phase begins.
         move = reset + evaluate + EDGE
         self.session.command(self._input_source("vtopn", VCM + first / 2, VCM + volts / 2, move))
         self.session.command(self._input_source("vtopp", VCM - first / 2, VCM - volts / 2, move))
-        points, stop = self._clock(reset, evaluate)
+        points, stop = self._clock(reset, evaluate, evaluations)
         pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
         self.session.command(f"alter @vclk[pwl] = [ {pwl} ]")
         # An input within microvolts of the trip point can still stop the step
@@ -388,7 +404,7 @@ class Comparator:
         self.session.command("destroy all")
         self.runs += 1
         try:
-            return read_decision(*waves, self.vdd)
+            return read_decision(*waves, self.vdd, evaluations)
         except TrimError as error:
             raise SimulationError(f"code {code}, input {volts * 1e3:.4f} mV: {error}") from error
 

@@ -9,6 +9,7 @@ CODES = 32                 # 5-bit offset-binary trim
 RESOLUTION = 5e-6          # bisection stops at this bracket width (V)
 BRACKET = 1.5e-3           # first half-width of a bisection around its guess (V)
 WIDEST = 40e-3             # a bisection widens its bracket up to this half-width (V)
+NEAR = 75e-6               # half-width around a trip guessed from a neighbour's (V)
 
 
 class TrimError(RuntimeError):
@@ -63,10 +64,12 @@ def sign_change(sweep, codes=CODES):
     return low, high
 
 
-def walk_to_sign_change(decide, input_offset=0.0, codes=CODES):
-    """Decisions at the input offset from mid-scale towards the sign change.
-    The end codes set the direction, and the walk stops at the first code
-    whose decision matches the far end."""
+def walk_to_sign_change(decide, input_offset=0.0, codes=CODES, start=None):
+    """Decisions at the input offset from START (mid-scale unless given)
+    towards the sign change. The end codes set the direction, and the walk
+    stops at the first code whose decision matches the far end."""
+    if start is not None and (not isinstance(start, int) or not 0 <= start < codes):
+        raise TrimError(f"the walk cannot start at code {start!r}")
     sweep = {}
 
     def at(code):
@@ -77,7 +80,7 @@ def walk_to_sign_change(decide, input_offset=0.0, codes=CODES):
     first, last = at(0), at(codes - 1)
     if first == last:
         sign_change(sweep, codes)
-    middle = codes // 2
+    middle = codes // 2 if start is None else start
     if at(middle) == last:
         code = middle - 1
         while code > 0 and at(code) == last:
@@ -112,7 +115,17 @@ def trip_point(decide, code, guess=0.0, resolution=RESOLUTION, half_width=BRACKE
             raise TrimError(f"code {code} decides {at_low} from {low * 1e3:.3f} to "
                             f"{high * 1e3:.3f} mV: no trip point in reach")
         half_width = min(2 * half_width, widest)
-    while high - low > resolution:
+    trip, halvings = _bisect(decide, code, (low, at_low), (high, at_high), resolution)
+    return trip, used + halvings
+
+
+def _bisect(decide, code, one, other, resolution):
+    """Halves the bracket between ONE and OTHER, each (input, decision) with
+    unequal decisions, until it is RESOLUTION wide. Returns (its middle,
+    decisions used)."""
+    (low, at_low), (high, _) = one, other
+    used = 0
+    while abs(high - low) > resolution:
         middle = (low + high) / 2
         decision = _checked(decide(code, middle), code, middle)
         used += 1
@@ -123,11 +136,20 @@ def trip_point(decide, code, guess=0.0, resolution=RESOLUTION, half_width=BRACKE
     return (low + high) / 2, used
 
 
+def _checked_shifts(shifts, codes):
+    if not isinstance(shifts, dict) or set(shifts) != set(range(codes)):
+        raise TrimError(f"the DC shifts must cover codes 0 to {codes - 1}")
+    for code, value in shifts.items():
+        _finite(f"the DC shift of code {code}", value)
+    return {code: float(value) for code, value in shifts.items()}
+
+
 # ------------------------------------------------------------------------------
 # Trim
 # ------------------------------------------------------------------------------
 
-def trim(decide, input_offset=0.0, codes=CODES, resolution=RESOLUTION):
+def trim(decide, input_offset=0.0, codes=CODES, resolution=RESOLUTION, shifts=None,
+         near=NEAR):
     """Trim code for a comparator given as decide(code, volts) -> 0 or 1.
 
     The sign change of the decision over the code is found at INPUT_OFFSET,
@@ -135,18 +157,50 @@ def trim(decide, input_offset=0.0, codes=CODES, resolution=RESOLUTION):
     code with the smaller residual (trip point less INPUT_OFFSET) is kept; the
     lower code wins a tie. At the comparator's own pins INPUT_OFFSET is 0.
     Through the ADC's ports the first trial's threshold sits at +LSB/2, so
-    there INPUT_OFFSET is +LSB/2 and TRIM is stepped at the 511/512 boundary."""
+    there INPUT_OFFSET is +LSB/2 and TRIM is stepped at the 511/512 boundary.
+
+    SHIFTS {code: balance point (V)}, from a DC sweep at decide's own input,
+    spends fewer decisions on the same search. The walk starts at the code
+    whose balance point lies nearest INPUT_OFFSET. The lower bracketing code
+    is bisected between INPUT_OFFSET, where its decision is known, and one DC
+    step and NEAR beyond it. The higher code is bisected from the lower one's
+    trip point plus the DC step, NEAR either side. A bracket that misses falls
+    back to the plain bisection or is widened."""
+    if shifts is not None:
+        shifts = _checked_shifts(shifts, codes)
+        if isinstance(near, bool) or not isinstance(near, (int, float)) or not near > 0:
+            raise TrimError(f"the guessed bracket {near!r} is not a positive number")
     calls = [0]
 
     def counted(code, volts):
         calls[0] += 1
         return decide(code, volts)
 
-    (low, high), sweep = walk_to_sign_change(counted, input_offset, codes)
+    start = None
+    if shifts is not None:
+        start = min(range(codes), key=lambda code: abs(shifts[code] - input_offset))
+    (low, high), sweep = walk_to_sign_change(counted, input_offset, codes, start)
+
     residuals = {}
-    for code in (low, high):
-        trip, _ = trip_point(counted, code, input_offset, resolution)
-        residuals[code] = trip - input_offset
+    if shifts is None:
+        for code in (low, high):
+            trip, _ = trip_point(counted, code, input_offset, resolution)
+            residuals[code] = trip - input_offset
+    else:
+        step = shifts[high] - shifts[low]
+        if step == 0:
+            raise TrimError(f"codes {low} and {high} have the same DC shift")
+        # The walk has decided the lower code at INPUT_OFFSET, and its trip
+        # lies less than a step away on the side away from the higher code's.
+        far = input_offset - math.copysign(abs(step) + near, step)
+        at_far = _checked(counted(low, far), low, far)
+        if at_far == sweep[low]:
+            trip, _ = trip_point(counted, low, input_offset, resolution)
+        else:
+            trip, _ = _bisect(counted, low, (input_offset, sweep[low]), (far, at_far), resolution)
+        residuals[low] = trip - input_offset
+        trip, _ = trip_point(counted, high, trip + step, resolution, near)
+        residuals[high] = trip - input_offset
     kept = low if abs(residuals[low]) <= abs(residuals[high]) else high
     return TrimResult(code=kept, bracket=(low, high), residuals=residuals, sweep=sweep,
                       decisions=calls[0])

@@ -11,15 +11,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from alder import ngspice                                      # noqa: E402
 from alder.blocks import TRIM_TEMP, TRIM_VDD, trim_sweep        # noqa: E402
 from alder.netlist import describe                             # noqa: E402
-from alder.comparator import Comparator, decode_all            # noqa: E402
-from alder.trim import CODES, TrimError, trim, trim_range, trip_point  # noqa: E402
+from alder.comparator import HOLD, Comparator, decode_all      # noqa: E402
+from alder.trim import (CODES, NEAR, TrimError, trim, trim_range,  # noqa: E402
+                        trip_point)
 
 MEMORY_INPUT = 3e-3        # first evaluation of the memory check, either sign (V)
 MEMORY_RESET = 192e-9      # reset phase of the memory check, as in the ADC (s)
 MEMORY_STEP = 0.5e-9       # largest transient step of the memory check (s)
 RESOLUTION = 20e-6         # bisection bracket, a 75th of the trimmed-offset limit (V)
 HELD_BRACKET = 0.5e-3      # first half-width around the 27 C residual at the corner (V)
+FAR_BRACKET = 0.15e-3      # first half-width around a trip guessed from two or more codes away (V)
 MEMORY_RESOLUTION = 5e-6   # bisection bracket of the memory check, nominal only (V)
+
+
+# ------------------------------------------------------------------------------
+# Trip points from the DC shifts
+# ------------------------------------------------------------------------------
+
+def guessed_trip(decide, code, trips, shifts):
+    """Trip point of CODE, bisected around the nearest code's trip in TRIPS
+    {code: V} plus the DC shift between the two (SHIFTS in mV)."""
+    nearest = min(trips, key=lambda known: (abs(known - code), known))
+    guess = trips[nearest] + (shifts[code] - shifts[nearest]) * 1e-3
+    half_width = NEAR if abs(code - nearest) == 1 else FAR_BRACKET
+    trip, _ = trip_point(decide, code, guess, RESOLUTION, half_width)
+    return trip
 
 
 # ------------------------------------------------------------------------------
@@ -46,20 +62,20 @@ def main():
 
     os.chdir(workdir)
     comparator = Comparator(header, netlist, root, vdd=TRIM_VDD, temp=TRIM_TEMP, decoder=decoder)
-    result = trim(comparator.decide, resolution=RESOLUTION)
+    balance = {code: shift * 1e-3 for code, shift in shifts.items()}
+    result = trim(comparator.decide, resolution=RESOLUTION, shifts=balance)
     low, high = result.bracket
 
     # untrimmed offset at mid-scale, trim condition
-    # Each middle code's trip point is bisected around a guess from the kept
-    # code's residual and the DC shifts, which lies within a few tenths of a
-    # millivolt of it.
-    middle = []
-    for code in (CODES // 2 - 1, CODES // 2):
-        if code in result.residuals:
-            middle.append(result.residuals[code])
-            continue
-        guess = result.residuals[result.code] - (shifts[result.code] - shifts[code]) * 1e-3
-        middle.append(trip_point(comparator.decide, code, guess, RESOLUTION, HELD_BRACKET)[0])
+    # The clocked step between neighbours follows the DC one within about
+    # 0.01 mV, so each further trip point is bisected in a narrow bracket
+    # about its nearest known neighbour's, the nearer middle code first.
+    trips = dict(result.residuals)
+    centre = (CODES // 2 - 1, CODES // 2)
+    for code in sorted(centre, key=lambda code: min(abs(code - known) for known in trips)):
+        if code not in trips:
+            trips[code] = guessed_trip(comparator.decide, code, trips, shifts)
+    middle = [trips[code] for code in centre]
     untrimmed = sum(middle) / 2
 
     # clocked end codes, trim condition
@@ -67,14 +83,12 @@ def main():
     # the units' capacitance on the preamp outputs does nothing. In a clocked
     # decision the latch edge moves both outputs together, and an unequal
     # load turns part of that into a differential, so the end codes are
-    # bisected too. Each takes about 15 decisions, so nominal devices only.
+    # bisected too, on nominal devices only.
     nominal = "_mismatch" not in header
     ends = {}
     if nominal:
-        centre = (shifts[CODES // 2 - 1] + shifts[CODES // 2]) / 2
         for code in (0, CODES - 1):
-            guess = untrimmed + (shifts[code] - centre) * 1e-3
-            ends[code], _ = trip_point(comparator.decide, code, guess, RESOLUTION, HELD_BRACKET)
+            ends[code] = guessed_trip(comparator.decide, code, trips, shifts)
 
     # held code at the corner
     comparator.condition(vdd, temp)
@@ -83,10 +97,11 @@ def main():
 
     # trip after a 0 and after a 1
     # The preamp outputs take tens of ns to recover from the latch kickback,
-    # so this check uses the ADC's own 192 ns reset phase. The 10 ns reset of
-    # the trim decisions is harmless, because both evaluations of a trim run
-    # see the same input. The loading that it looks for is systematic, and its
-    # long runs would double a sample's time, so it runs on nominal devices.
+    # so this check uses the ADC's own 192 ns reset phase. Every other
+    # decision is the first evaluation after an operating point, with no
+    # earlier evaluation to recover from. The loading that it looks for is
+    # systematic, and its long runs would double a sample's time, so it runs
+    # on nominal devices.
     after = {}
     if nominal:
         for previous, first in ((0, -MEMORY_INPUT), (1, MEMORY_INPUT)):
@@ -99,6 +114,9 @@ def main():
     print(describe(netlist))
     print("Trim lines from the synthesised decoder's XSPICE gates, simulated at every code in this run")
     print(f"Trim shift per code from a DC sweep of preamp and trim at {TRIM_TEMP} C and {TRIM_VDD} V")
+    print(f"Each decision reads the one evaluation {HOLD * 1e9:g} ns after an operating point in "
+          "reset with the plates at its input, the memory check the second after a "
+          f"{MEMORY_RESET * 1e9:g} ns reset")
     print(f"kept_code = {result.code}")
     print(f"bracket_low_code = {low}")
     print(f"bracket_high_code = {high}")

@@ -2,12 +2,20 @@
 # test_trim.py : trim search on synthetic comparators
 # ==============================================================================
 
+import sys
+from pathlib import Path
+
 import pytest
 
-from alder.comparator import read_decision
+from alder.bench import VCM
+from alder.comparator import EVALUATE, HOLD, read_decision
 from alder.ngspice import SimulationError
 from alder.trim import (RESOLUTION, TrimError, sign_change, trim,
-                        trim_range, trip_point)
+                        trim_range, trip_point, walk_to_sign_change)
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import offset                                                  # noqa: E402
 
 STEP = 0.69e-3
 TOLERANCE = 2 * RESOLUTION
@@ -154,6 +162,140 @@ def test_non_monotonic_decisions_fail():
         trim(decide)
 
 
+def test_default_search_is_unchanged():
+    # decision count and residuals of the search before DC shifts were added
+    result = trim(Synthetic(-2.45e-3))
+    assert result.decisions == 31
+    assert result.residuals == {19: pytest.approx(-3.369140625e-05, rel=1e-12),
+                                20: pytest.approx(0.0006547851562500001, rel=1e-12)}
+
+
+# ------------------------------------------------------------------------------
+# Trim search from DC shifts
+# ------------------------------------------------------------------------------
+
+def dc_shifts(comparator, offset=0.3e-3, gain=1.0):
+    """Balance points of a DC sweep: the clocked thresholds moved by OFFSET,
+    with the step between codes GAIN times the clocked one."""
+    return {code: comparator.native + offset + (code - 15.5) * comparator.slope * gain
+            for code in range(32)}
+
+
+SEARCHES = [
+    # native, slope, sense, input offset, bracket, kept code
+    (-2.45e-3, STEP, 1, 0.0, (19, 20), 19),
+    (2.0e-3, STEP, 1, 0.0, (12, 13), 13),
+    (-2.45e-3, -STEP, 1, 0.0, (11, 12), 12),
+    (2.0e-3, STEP, -1, 0.0, (12, 13), 13),
+    (0.977e-3 - 2.45e-3, STEP, 1, 0.977e-3, (19, 20), 19),
+    (9.0e-3, STEP, 1, 0.0, (2, 3), 2),
+]
+
+
+@pytest.mark.parametrize("native, slope, sense, input_offset, bracket, kept", SEARCHES)
+@pytest.mark.parametrize("offset_v, gain", [(0.3e-3, 1.0), (-0.3e-3, 1.05), (0.0, 0.95)])
+def test_guessed_search_matches_the_plain_one(native, slope, sense, input_offset, bracket,
+                                              kept, offset_v, gain):
+    plain = trim(Synthetic(native, slope, sense), input_offset=input_offset)
+    comparator = Synthetic(native, slope, sense)
+    guessed = trim(comparator, input_offset=input_offset,
+                   shifts=dc_shifts(comparator, offset_v, gain))
+    assert plain.bracket == guessed.bracket == bracket
+    assert plain.code == guessed.code == kept
+    for code in bracket:
+        truth = comparator.threshold(code) - input_offset
+        assert guessed.residuals[code] == pytest.approx(truth, abs=RESOLUTION)
+        assert guessed.residuals[code] == pytest.approx(plain.residuals[code], abs=RESOLUTION)
+    assert guessed.decisions <= 20 < plain.decisions
+    assert guessed.decisions == comparator.calls
+
+
+def test_guessed_search_survives_a_swapped_dc_polarity():
+    comparator = Synthetic(-2.45e-3)
+    swapped = {code: -shift for code, shift in dc_shifts(comparator).items()}
+    result = trim(comparator, shifts=swapped)
+    assert result.bracket == (19, 20) and result.code == 19
+    assert result.residuals[19] == pytest.approx(-0.035e-3, abs=TOLERANCE)
+    assert result.residuals[20] == pytest.approx(0.655e-3, abs=TOLERANCE)
+
+
+def test_walk_from_a_given_start():
+    for start in (0, 18, 19, 20, 25, 31):
+        comparator = Synthetic(-2.45e-3)
+        (low, high), sweep = walk_to_sign_change(comparator, start=start)
+        assert (low, high) == (19, 20)
+        assert {0, 31, start} <= set(sweep)
+    comparator = Synthetic(-2.45e-3)
+    walk_to_sign_change(comparator, start=20)
+    assert comparator.calls == 4
+
+
+@pytest.mark.parametrize("start", [32, -1, "3", 2.0])
+def test_walk_from_a_bad_start_fails(start):
+    with pytest.raises(TrimError, match="cannot start"):
+        walk_to_sign_change(Synthetic(0.0), start=start)
+
+
+GOOD = dc_shifts(Synthetic(-2.45e-3))
+
+
+@pytest.mark.parametrize("shifts, near, message", [
+    ({code: GOOD[code] for code in range(31)}, 75e-6, "cover codes"),
+    ({**GOOD, 32: 0.0}, 75e-6, "cover codes"),
+    ([GOOD[code] for code in range(32)], 75e-6, "cover codes"),
+    ({**GOOD, 7: float("nan")}, 75e-6, "not a finite number"),
+    ({**GOOD, 7: "0.1"}, 75e-6, "not a finite number"),
+    ({code: 0.0 for code in range(32)}, 75e-6, "same DC shift"),
+    (GOOD, 0.0, "not a positive number"),
+    (GOOD, -75e-6, "not a positive number"),
+    (GOOD, None, "not a positive number"),
+])
+def test_guessed_search_rejects_bad_shifts(shifts, near, message):
+    with pytest.raises(TrimError, match=message):
+        trim(Synthetic(-2.45e-3), shifts=shifts, near=near)
+
+
+def test_guessed_search_fails_on_garbled_decisions():
+    with pytest.raises(TrimError, match="not 0 or 1"):
+        trim(lambda code, volts: None, shifts=GOOD)
+    with pytest.raises(TrimError, match="not 0 or 1"):
+        trim(lambda code, volts: 0.5, shifts=GOOD)
+    with pytest.raises(TrimError, match="outside the trim range"):
+        trim(Synthetic(12e-3), shifts=GOOD)
+    # a decision that never follows the input
+    with pytest.raises(TrimError, match="no trip point"):
+        trim(lambda code, volts: int(code >= 20), shifts=GOOD)
+    with pytest.raises(TrimError):
+        trim(lambda code, volts: 1 if code in (0, 1, 2, 14, 15) else 0, shifts=GOOD)
+
+
+# ------------------------------------------------------------------------------
+# Trip points of the offset bench
+# ------------------------------------------------------------------------------
+
+def test_bench_guesses_from_the_nearest_code():
+    comparator = Synthetic(0.4e-3)
+    shifts = {code: (comparator.threshold(code) + 0.2e-3) * 1e3 for code in range(32)}
+    trips = {3: comparator.threshold(3) + 5e-3, 16: comparator.threshold(16)}
+    trip = offset.guessed_trip(comparator, 17, trips, shifts)
+    assert trip == pytest.approx(comparator.threshold(17), abs=offset.RESOLUTION)
+    assert comparator.calls == 5
+    comparator.calls = 0
+    trip = offset.guessed_trip(comparator, 31, trips, shifts)
+    assert trip == pytest.approx(comparator.threshold(31), abs=offset.RESOLUTION)
+    assert comparator.calls == 6
+
+
+def test_bench_guess_that_misses_is_widened():
+    comparator = Synthetic(0.4e-3)
+    shifts = {code: comparator.threshold(code) * 1e3 + (0.5 if code == 17 else 0.0)
+              for code in range(32)}
+    trips = {16: comparator.threshold(16)}
+    trip = offset.guessed_trip(comparator, 17, trips, shifts)
+    assert trip == pytest.approx(comparator.threshold(17), abs=offset.RESOLUTION)
+    assert comparator.calls > 5
+
+
 # ------------------------------------------------------------------------------
 # Sweeps and bisection
 # ------------------------------------------------------------------------------
@@ -207,6 +349,44 @@ def test_ignores_a_partial_first_evaluation():
 def test_one_evaluation_is_not_enough():
     with pytest.raises(TrimError, match="fewer than 2"):
         read_decision(*waveforms([1], start_in_evaluation=True), 1.2)
+
+
+def test_reads_first_evaluation():
+    assert read_decision(*waveforms([1]), 1.2, evaluation=1) == 1
+    assert read_decision(*waveforms([0]), 1.2, evaluation=1) == 0
+    assert read_decision(*waveforms([1, 0]), 1.2, evaluation=1) == 1
+    assert read_decision(*waveforms([0, 1]), 1.2, evaluation=1) == 0
+
+
+def test_first_evaluation_skips_a_partial_phase():
+    assert read_decision(*waveforms([1], start_in_evaluation=True), 1.2, evaluation=1) == 1
+    assert read_decision(*waveforms([0], start_in_evaluation=True), 1.2, evaluation=1) == 0
+
+
+def test_first_evaluation_is_read_at_its_end():
+    time, lck, comp = waveforms([1])
+    comp[-4:] = [0.6, 0.9, 1.1, 1.15]
+    assert read_decision(time, lck, comp, 1.2, evaluation=1) == 1
+    comp[-1] = 0.11
+    assert read_decision(time, lck, comp, 1.2, evaluation=1) == 0
+
+
+def test_unsettled_first_evaluation_fails():
+    time, lck, comp = waveforms([1])
+    for level in (0.6, 0.13, 1.07):
+        comp[-1] = level
+        with pytest.raises(TrimError, match="not settled"):
+            read_decision(time, lck, comp, 1.2, evaluation=1)
+
+
+def test_missing_first_evaluation_fails():
+    time = [index * 1e-9 for index in range(20)]
+    with pytest.raises(TrimError, match="fewer than 1"):
+        read_decision(time, [1.2] * 20, [0.0] * 20, 1.2, evaluation=1)
+    with pytest.raises(TrimError, match="fewer than 1"):
+        read_decision(time, [0.0] * 20, [0.0] * 20, 1.2, evaluation=1)
+    with pytest.raises(TrimError, match="missing"):
+        read_decision([], [], [], 1.2, evaluation=1)
 
 
 def test_unsettled_or_missing_waveforms_fail():
@@ -310,6 +490,55 @@ def test_stopped_transient_runs_again_with_a_finer_step():
     assert comparator.decide(16, 1e-3) == 1
     assert comparator.retries == 1
     assert [text.split()[1] for text in session.trans] == ["1e-10", "2.5e-11"]
+
+
+class RecordingSession:
+    """Records every command and gives waveforms of DECISIONS."""
+
+    def __init__(self, decisions):
+        self.commands = []
+        self.time, self.lck, self.comp = waveforms(decisions)
+
+    def load(self, lines):
+        pass
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def vector(self, name):
+        return {"time": self.time, "lck": self.lck, "comp": self.comp}[name]
+
+    def sent(self, start):
+        return [text for text in self.commands if text.startswith(start)]
+
+
+def pwl_values(text):
+    """Time and level pairs of an altered PWL source, flattened."""
+    return [float(word) for word in text.split("= [")[1].split("]")[0].split()]
+
+
+def test_decision_is_one_evaluation_after_the_operating_point():
+    session = RecordingSession([1, 0])
+    assert comparator_on(session).decide(16, 1e-3) == 1
+    assert session.sent("tran") == [f"tran 1e-10 {HOLD + EVALUATE:.6g} 0 1e-10"]
+    clock = pwl_values(session.sent("alter @vclk")[0])
+    assert clock == pytest.approx([0, 1.2, HOLD, 1.2, HOLD + 0.5e-9, 0.0, HOLD + EVALUATE, 0.0])
+    for source, sign in (("alter @vtopn", 1), ("alter @vtopp", -1)):
+        levels = pwl_values(session.sent(source)[0])[1::2]
+        assert levels == pytest.approx([VCM + sign * 0.5e-3] * 3)
+
+
+def test_memory_decision_keeps_two_evaluations():
+    session = RecordingSession([0, 1])
+    decision = comparator_on(session).decide(16, 1e-3, first=-3e-3, reset=192e-9, step=0.5e-9)
+    assert decision == 1
+    assert session.sent("tran") == ["tran 5e-10 4.04e-07 0 5e-10"]
+    assert session.sent("alter @vclk") == [
+        "alter @vclk[pwl] = [ 0 1.2 1.92e-07 1.2 1.925e-07 0 2.02e-07 0 2.025e-07 1.2 "
+        "3.94e-07 1.2 3.945e-07 0 4.04e-07 0 ]"]
+    plate = pwl_values(session.sent("alter @vtopn")[0])
+    assert plate == pytest.approx([0, VCM - 1.5e-3, 202.5e-9, VCM - 1.5e-3,
+                                   203e-9, VCM + 0.5e-3])
 
 
 @pytest.mark.parametrize("message", ["Error: unknown model",
