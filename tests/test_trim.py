@@ -9,6 +9,7 @@ import pytest
 
 from alder.bench import VCM
 from alder.comparator import EVALUATE, HOLD, read_decision
+from alder.comparator import STEP as DECISION_STEP
 from alder.ngspice import SimulationError
 from alder.trim import (RESOLUTION, TrimError, sign_change, trim,
                         trim_range, trip_point, walk_to_sign_change)
@@ -489,7 +490,7 @@ def test_stopped_transient_runs_again_with_a_finer_step():
     comparator = comparator_on(session)
     assert comparator.decide(16, 1e-3) == 1
     assert comparator.retries == 1
-    assert [text.split()[1] for text in session.trans] == ["1e-10", "2.5e-11"]
+    assert [text.split()[1] for text in session.trans] == [f"{DECISION_STEP:.3g}", f"{DECISION_STEP / 4:.3g}"]
 
 
 class RecordingSession:
@@ -520,7 +521,7 @@ def pwl_values(text):
 def test_decision_is_one_evaluation_after_the_operating_point():
     session = RecordingSession([1, 0])
     assert comparator_on(session).decide(16, 1e-3) == 1
-    assert session.sent("tran") == [f"tran 1e-10 {HOLD + EVALUATE:.6g} 0 1e-10"]
+    assert session.sent("tran") == [f"tran {DECISION_STEP:.3g} {HOLD + EVALUATE:.6g} 0 {DECISION_STEP:.3g}"]
     clock = pwl_values(session.sent("alter @vclk")[0])
     assert clock == pytest.approx([0, 1.2, HOLD, 1.2, HOLD + 0.5e-9, 0.0, HOLD + EVALUATE, 0.0])
     for source, sign in (("alter @vtopn", 1), ("alter @vtopp", -1)):
