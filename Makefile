@@ -52,20 +52,24 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# The configurations run side by side, because the converter's last minutes
-# are two single-thread port-trim runs. Each log is printed whole when all
-# have ended, with the CPU and wall time of its configuration (GNU time), and
-# make fails if any configuration failed.
+# The configurations run side by side, each on its own share of the cores:
+# the comparator and the crossings one core each, the converter the rest (at
+# least one). Each log is printed whole when all have ended, with the CPU and
+# wall time of its configuration (GNU time), and make fails if any
+# configuration failed.
 
-TIME := /usr/bin/time
+TIME  := /usr/bin/time
+CORES ?= $(shell nproc)
+ALDER_CORES := $(shell cores=$(CORES); echo $$(( cores > 3 ? cores - 2 : 1 )))
 
 signoff: all
 	@test -x $(TIME) || { echo "missing $(TIME) (GNU time)"; exit 1; }
 	@mkdir -p build/logs; pids=""; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
+	  case $$name in alder) cores=$(ALDER_CORES) ;; *) cores=1 ;; esac; \
 	  $(TIME) -f "$$name: %U s user, %S s system, %e s wall" -o build/logs/$$name.time \
-	    $(SIGNOFF) run $$config >build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    $(SIGNOFF) run -j $$cores $$config >build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \

@@ -7,7 +7,7 @@
 # DOUT[9] is the first trial's decision, which slice 9 holds from the next
 # edge to the end of the conversion, and the output register copies it (the
 # logic bench checks that copy for all 1024 codes). Each decision is therefore
-# a whole-ADC run from reset that stops a quarter cycle after that edge and
+# a whole-ADC run from reset that stops a few nanoseconds after that edge and
 # reads slice 9's line, with slice 8's line high to show that the second
 # trial has begun. The same sample's bare comparator is trimmed first, as the
 # adc bench does, for comparison.
@@ -30,7 +30,7 @@ from alder import adc, bench, blocks, ngspice, trim             # noqa: E402
 from alder.comparator import trim_comparator                    # noqa: E402
 
 PORT_RESOLUTION = 20e-6    # bisection bracket at the ports (V), a hundredth of an LSB
-READ_AFTER = 0.25          # read slice 9 this share of a period after the decision edge
+READ_AFTER = 3e-9          # read slice 9 this long after the decision edge (s)
 
 
 # ------------------------------------------------------------------------------
@@ -50,7 +50,7 @@ class PortDecisions:
         self.header, self.netlist = header, netlist
         self.vdd, self.vref = vdd, vref
         decision_edge = whole.FIRST_SAMPLE_EDGE + 1
-        self.read_at = whole.edge_time(decision_edge) + READ_AFTER * bench.PERIOD
+        self.read_at = whole.edge_time(decision_edge) + READ_AFTER
         self.plates_at = (whole.edge_time(whole.FIRST_SAMPLE_EDGE) + bench.PERIOD / 2
                           - whole.DECISION_LEAD)
         self.stop = self.read_at + 2e-9
