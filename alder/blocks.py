@@ -314,10 +314,9 @@ def trim_data(data, code):
 
 def trim_control(data):
     # One input sweep a code, each from its own operating point. A nested
-    # sweep steps all 62 trim lines at once between codes, which leaves
-    # Newton far from the solution, and dynamic gmin stepping then took 80 %
-    # of its iterations on the extracted comparator (design notes, section
-    # 2.17).
+    # sweep steps all 62 trim lines at once between codes and starts Newton
+    # far from the solution, and it took six times as long on the extracted
+    # comparator for the same balance points (design notes, section 4.6).
     lines = []
     for code in range(CODES):
         lines += [f"alter vcode dc = {code}", f"dc {_sweep()}"]

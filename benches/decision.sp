@@ -78,7 +78,7 @@ echo "Trip point from the preamp balance: $&tripmv mV"
 
 * The input moves during the second reset phase (80 to 81 ns). A largest
 * step of 0.05 ns reads within 5 ps of 0.02 ns at slow on the extraction, in
-* under half the CPU time (design notes, section 2.18).
+* under half the CPU time (design notes, section 4.9).
 alter @vtopn[pwl] = [ 0 $below 81n $below 81.5n $above ]
 tran 0.02n 160n 0 0.05n
 meas tran rising_s trig v(lck) val=$half fall=2 targ v(comp) val=$half td=100n rise=1
