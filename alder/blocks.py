@@ -29,6 +29,8 @@ GATE_TOP        = 1.0          # gate sweep end (V)
 
 SWEEP_SPAN      = 30e-3        # balance sweep, either side of VCM (V)
 SWEEP_STEP      = 5e-3
+SWEEP_POINTS    = round(2 * SWEEP_SPAN / SWEEP_STEP) + 1
+RAMP_POINTS     = 7            # trim sweep steps between two codes
 
 CLOCK_FALL      = 1e-9         # LCK starts to fall (s)
 LATCH_STOP      = 6e-9         # end of the latch transient (s)
@@ -97,25 +99,6 @@ def read_table(text, columns):
     return table
 
 
-def join_tables(texts):
-    """One table of the rows of TEXTS, wrdata tables that must share their
-    header line."""
-    if not texts:
-        raise SimulationError("no sweep table to join")
-    header, rows = None, []
-    for number, text in enumerate(texts, start=1):
-        lines = [line for line in text.splitlines() if line.strip()]
-        if len(lines) < 2:
-            raise SimulationError(f"sweep table {number} is empty")
-        if header is None:
-            header = lines[0]
-        elif lines[0].split() != header.split():
-            raise SimulationError(f"sweep table {number} has the columns '{lines[0].strip()}', "
-                                  f"not '{header.strip()}'")
-        rows += lines[1:]
-    return "\n".join([header] + rows) + "\n"
-
-
 # ------------------------------------------------------------------------------
 # Measurements from currents and sweeps
 # ------------------------------------------------------------------------------
@@ -173,22 +156,23 @@ def balance_point(inputs, balance, name="balance"):
 
 
 def trim_shifts(table):
-    """{code: balance point in mV} from the nested sweep's table (columns
-    balance, input and code)."""
+    """{code: balance point in mV} from the trim sweep's table (columns
+    balance, input and code). The rows between two whole codes, where the
+    trim lines ramp, are left out, and each code's rows are taken in the
+    order of their input."""
     codes = [round(value) for value in table["code"]]
-    if any(abs(value - code) > 1e-6 for value, code in zip(table["code"], codes)):
-        raise SimulationError("the trim sweep holds a code that is not a whole number")
-    shifts = {}
-    for code in range(CODES):
-        rows = [row for row, value in enumerate(codes) if value == code]
-        if not rows:
-            raise SimulationError(f"the trim sweep holds no point at code {code}")
-        inputs = [table["input"][row] for row in rows]
-        balance = [table["balance"][row] for row in rows]
-        shifts[code] = balance_point(inputs, balance, f"code {code}") * 1e3
     extra = sorted(set(codes) - set(range(CODES)))
     if extra:
         raise SimulationError(f"the trim sweep holds code {extra[0]}, outside 0 to {CODES - 1}")
+    whole = [abs(value - code) <= 1e-6 for value, code in zip(table["code"], codes)]
+    shifts = {}
+    for code in range(CODES):
+        rows = sorted((table["input"][row], table["balance"][row])
+                      for row, value in enumerate(codes) if value == code and whole[row])
+        if not rows:
+            raise SimulationError(f"the trim sweep holds no point at code {code}")
+        inputs, balance = zip(*rows)
+        shifts[code] = balance_point(inputs, balance, f"code {code}") * 1e3
     return shifts
 
 
@@ -239,10 +223,32 @@ def latch_inputs(netlist, root):
     raise SimulationError(f"no alder_latch in the cell netlist or in {LATCH_SCHEMATIC}")
 
 
-def comparator_deck(header, netlist, root, vdd, temp, code, decoder, latch, control):
-    """The comparator at its pins, latch in reset, trim lines from VCODE
+def sweep_points():
+    """(code, input) of each point of the trim sweep. Each code's inputs run
+    from one end of the span to the other, the direction alternating, and
+    between two codes the trim lines ramp in RAMP_POINTS steps at the input
+    where the sweep turns."""
+    inputs = [-SWEEP_SPAN + index * SWEEP_STEP for index in range(SWEEP_POINTS)]
+    points = []
+    for code in range(CODES):
+        ordered = inputs if code % 2 == 0 else inputs[::-1]
+        points += [(code, volts) for volts in ordered]
+        if code < CODES - 1:
+            points += [(code + step / (RAMP_POINTS + 1), ordered[-1])
+                       for step in range(1, RAMP_POINTS + 1)]
+    return points
+
+
+def _pwl(argument, points):
+    return f"pwl({argument}, " + ", ".join(f"{x:.9g},{y:.9g}" for x, y in points) + ")"
+
+
+def comparator_deck(header, netlist, root, vdd, temp, code, decoder, latch, control,
+                    sweep=False):
+    """The comparator at its pins, latch in reset, trim lines from CODE
     through the decoder's table, and a copy of the latch's input stage
-    where LATCH gives its devices."""
+    where LATCH gives its devices. With SWEEP, VSWEEP steps the code and
+    the input through sweep_points instead, one point a volt."""
     lines = _head("* alder comparator blocks", header, netlist, vdd, temp)
     lines += comparator_levels(netlist, root)
 
@@ -252,19 +258,26 @@ def comparator_deck(header, netlist, root, vdd, temp, code, decoder, latch, cont
     lines += [
         f".option sparse {SOLVER}",
         f"VSUP  vdd  0 dc {vdd}",
-        f"VTOPN topn 0 dc {bench.VCM} ac 1",
         f"VTOPP topp 0 dc {bench.VCM} ac 0",
         f"VCLK  lck  0 dc {vdd} pwl(0 {vdd} {CLOCK_FALL:.4g} {vdd} "
         f"{CLOCK_FALL + EDGE:.4g} 0)",
-        f"VCODE code 0 dc {code}",
     ]
+    if sweep:
+        points = list(enumerate(sweep_points()))
+        lines += [
+            "VSWEEP sweep 0 dc 0",
+            "BCODE code 0 v = " + _pwl("v(sweep)", [(n, code) for n, (code, _) in points]),
+            "BTOPN topn 0 v = " + _pwl("v(sweep)",
+                                       [(n, bench.VCM + volts) for n, (_, volts) in points]),
+        ]
+    else:
+        lines += [f"VTOPN topn 0 dc {bench.VCM} ac 1", f"VCODE code 0 dc {code}"]
 
-    # Each line follows the decoder's own table, so a code sweep on VCODE
-    # sets exactly the lines that the decoder sets.
+    # Each line follows the decoder's own table at every whole code, so the
+    # sweep sets exactly the lines that the decoder sets there.
     for line in LINES:
-        high = [number for number in range(CODES) if decoder[number][line]]
-        terms = [f"(v(code) > {number - 0.5}) * (v(code) < {number + 0.5})" for number in high]
-        lines.append(f"B{line} {line} 0 v = {vdd} * ({' + '.join(terms) or '0'})")
+        levels = [(number, vdd * decoder[number][line]) for number in range(CODES)]
+        lines.append(f"B{line} {line} 0 v = " + _pwl("v(code)", levels))
 
     # The comparator is the first instance, as in the offset bench's decision
     # deck, so that it draws the same mismatch there. At tt, seed 1, every
@@ -306,22 +319,13 @@ def _balance(data, *columns):
            [f"wrdata {data} balance input " + " ".join(columns)]
 
 
-def trim_data(data, code):
-    """The table file of one code's sweep, beside DATA."""
-    path = Path(data)
-    return f"{path.stem}_{code}{path.suffix}"
-
-
 def trim_control(data):
-    # One input sweep a code, each from its own operating point. A nested
-    # sweep steps all 62 trim lines at once between codes and starts Newton
-    # far from the solution, and it took six times as long on the extracted
+    # One sweep through every code and input, each point a small step from
+    # the last. A sweep nested in the code steps the trim lines and the
+    # input at once between codes, which starts Newton far from the
+    # solution, and it took up to six times as long on the extracted
     # comparator for the same balance points (design notes, section 4.6).
-    lines = []
-    for code in range(CODES):
-        lines += [f"alter vcode dc = {code}", f"dc {_sweep()}"]
-        lines += _balance(trim_data(data, code), "code")
-    return lines
+    return [f"dc vsweep 0 {len(sweep_points()) - 1} 1"] + _balance(data, "code")
 
 
 CORNER_VALUES = ("current_topp", "current_topn", "integration", "preamp_gain",
@@ -544,19 +548,16 @@ def _written(path):
 def trim_sweep(header, netlist, root, decoder, name="blocks_trim", workdir=None,
                vdd=TRIM_VDD, temp=TRIM_TEMP):
     """(balance point in mV per code, the sweep's table) at VDD and TEMP, the
-    trim condition unless given: one nested DC sweep of preamp and trim with
-    the latch in reset, run as NAME in WORKDIR (the bench's folder by
-    default). The latch's own offset is the same at every code, so it drops
+    trim condition unless given: one DC sweep of preamp and trim through
+    every code, with the latch in reset, run as NAME in WORKDIR (the bench's
+    folder by default). The latch's own offset is the same at every code, so it drops
     out of every difference between codes."""
     workdir = Path(workdir) if workdir else ngspice.run_dir()
-    data = f"{name}.data"
-    tables = [workdir / trim_data(data, code) for code in range(CODES)]
-    for path in tables:
-        path.unlink(missing_ok=True)
+    table = workdir / f"{name}.data"
+    table.unlink(missing_ok=True)
     ngspice.run(comparator_deck(header, netlist, root, vdd, temp, 0, decoder, None,
-                                trim_control(data)), name, workdir)
-    text = join_tables([_written(path) for path in tables])
-    (workdir / data).write_text(text)
+                                trim_control(table.name), sweep=True), name, workdir)
+    text = _written(table)
     return trim_shifts(read_table(text, ("balance", "input", "code"))), text
 
 

@@ -20,7 +20,7 @@ plots: plot-trim plot-conversion plot-model
 # ------------------------------------------------------------------------------
 # Trim shift per code
 # ------------------------------------------------------------------------------
-# One nested DC sweep of preamp and trim on the extracted comparator at each
+# One DC sweep of preamp and trim on the extracted comparator at each
 # corner's process, about 13 s for the three.
 
 plot-trim: setup all

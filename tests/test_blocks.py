@@ -291,46 +291,74 @@ def test_the_trim_lines_follow_the_decoder_and_the_comparator_draws_first():
                                   blocks.latch_inputs(LATCH, Path("/nonexistent")), [])
     lines = deck.splitlines()
     th5 = next(line for line in lines if line.startswith("Bth5 "))
-    assert th5.count("v(code) >") == blocks.CODES - 5
-    assert "(v(code) > 4.5) * (v(code) < 5.5)" in th5
-    assert "(v(code) > 3.5)" not in th5
+    assert th5.startswith("Bth5 th5 0 v = pwl(v(code), 0,0, 1,0, 2,0, 3,0, 4,0, 5,1.2, 6,1.2,")
+    assert th5.endswith(" 31,1.2)")
+    thb5 = next(line for line in lines if line.startswith("Bthb5 "))
+    assert thb5.startswith("Bthb5 thb5 0 v = pwl(v(code), 0,1.2, 1,1.2, 2,1.2, 3,1.2, 4,1.2, 5,0,")
+    assert "VCODE code 0 dc 0" in lines and f"VTOPN topn 0 dc {bench.VCM} ac 1" in lines
     top = lines[max(index for index, line in enumerate(lines) if line.startswith(".ends")):]
     devices = [line.split()[0] for line in top if line.startswith(("X", "M"))]
     assert devices[0] == "XDUT" and len(devices) > 1
 
 
 # ------------------------------------------------------------------------------
-# Trim sweep one code at a time
+# Trim sweep through every code
 # ------------------------------------------------------------------------------
 
-def test_every_code_gets_its_own_sweep_and_table():
-    control = blocks.trim_control("trim.data")
-    alters = [line for line in control if line.startswith("alter vcode")]
-    sweeps = [line for line in control if line.startswith("dc ")]
-    tables = [line.split()[1] for line in control if line.startswith("wrdata")]
-    assert alters == [f"alter vcode dc = {code}" for code in range(blocks.CODES)]
-    assert len(sweeps) == blocks.CODES and all("vcode" not in line for line in sweeps)
-    assert tables == [f"trim_{code}.data" for code in range(blocks.CODES)]
+def test_sweep_turns_at_each_code_and_ramps_between_codes():
+    points = blocks.sweep_points()
+    ramp = blocks.RAMP_POINTS
+    assert len(points) == blocks.CODES * blocks.SWEEP_POINTS + (blocks.CODES - 1) * ramp
+    first = points[:blocks.SWEEP_POINTS]
+    assert [code for code, _ in first] == [0] * blocks.SWEEP_POINTS
+    assert [volts for _, volts in first] == pytest.approx(inputs())
+    between = points[blocks.SWEEP_POINTS:blocks.SWEEP_POINTS + ramp]
+    assert [code for code, _ in between] == pytest.approx(
+        [step / (ramp + 1) for step in range(1, ramp + 1)])
+    assert all(volts == pytest.approx(blocks.SWEEP_SPAN) for _, volts in between)
+    second = points[blocks.SWEEP_POINTS + ramp:2 * blocks.SWEEP_POINTS + ramp]
+    assert [code for code, _ in second] == [1] * blocks.SWEEP_POINTS
+    assert [volts for _, volts in second] == pytest.approx(inputs()[::-1])
+    # no step moves the code and the input at once, and none is larger than one of each
+    for (code, volts), (next_code, next_volts) in zip(points, points[1:]):
+        assert (code == next_code) != (volts == next_volts)
+        assert abs(next_code - code) <= 1 / (ramp + 1) + 1e-12
+        assert abs(next_volts - volts) <= blocks.SWEEP_STEP + 1e-12
 
 
-def test_joined_tables_read_as_the_nested_sweep():
-    per_code = [trim_table(codes=[code]) for code in range(blocks.CODES)]
-    joined = blocks.join_tables(per_code)
+def test_sweep_deck_drives_the_code_and_input_from_one_source():
+    decoder = {code: {line: int(code >= 5) for line in LINES} for code in range(blocks.CODES)}
+    deck = blocks.comparator_deck("* tt", DRAWN, Path("/nonexistent"), 1.2, 27, 0, decoder,
+                                  None, blocks.trim_control("trim.data"), sweep=True)
+    lines = deck.splitlines()
+    assert not any(line.startswith(("VTOPN", "VCODE")) for line in lines)
+    assert any(line.startswith("BCODE code 0 v = pwl(v(sweep), 0,0, 1,0,") for line in lines)
+    assert any(line.startswith(f"BTOPN topn 0 v = pwl(v(sweep), 0,{bench.VCM - 0.03:.9g},")
+               for line in lines)
+    count = len(blocks.sweep_points())
+    assert f"dc vsweep 0 {count - 1} 1" in lines
+    assert "wrdata trim.data balance input code" in lines
+
+
+def ramped_table(shift_of=shift):
+    rows = []
+    for number, (code, volts) in enumerate(blocks.sweep_points()):
+        whole = round(code)
+        rows.append((number, preamp(volts, shift_of(whole)), volts, code))
+    return table(("v-sweep", "balance", "input", "code"), rows)
+
+
+def test_sweep_table_reads_as_the_nested_one():
     columns = ("balance", "input", "code")
-    read = blocks.trim_shifts(blocks.read_table(joined, columns))
+    read = blocks.trim_shifts(blocks.read_table(ramped_table(), columns))
     nested = blocks.trim_shifts(blocks.read_table(trim_table(), columns))
     assert read == pytest.approx(nested, abs=1e-9)
     assert read[0] == pytest.approx(shift(0) * 1e3, abs=1e-6)
     assert read[31] == pytest.approx(shift(31) * 1e3, abs=1e-6)
 
 
-def test_joining_tables_of_other_columns_fails():
-    other = table(("v-sweep", "balance", "input"), [(0.0, 0.0, 0.0)])
-    with pytest.raises(SimulationError, match="has the columns"):
-        blocks.join_tables([trim_table(codes=[0]), other])
-
-
-@pytest.mark.parametrize("texts", [[], [""], [trim_table(codes=[0]), " v-sweep balance\n"]])
-def test_joining_no_table_or_an_empty_one_fails(texts):
-    with pytest.raises(SimulationError):
-        blocks.join_tables(texts)
+def test_a_code_read_twice_at_one_input_fails():
+    text = trim_table()
+    repeated = text + text.splitlines()[1] + "\n"
+    with pytest.raises(SimulationError, match="does not increase"):
+        blocks.trim_shifts(blocks.read_table(repeated, ("balance", "input", "code")))
