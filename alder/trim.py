@@ -149,7 +149,7 @@ def _checked_shifts(shifts, codes):
 # ------------------------------------------------------------------------------
 
 def trim(decide, input_offset=0.0, codes=CODES, resolution=RESOLUTION, shifts=None,
-         near=NEAR):
+         near=NEAR, step=None):
     """Trim code for a comparator given as decide(code, volts) -> 0 or 1.
 
     The sign change of the decision over the code is found at INPUT_OFFSET,
@@ -165,9 +165,18 @@ def trim(decide, input_offset=0.0, codes=CODES, resolution=RESOLUTION, shifts=No
     is bisected between INPUT_OFFSET, where its decision is known, and one DC
     step and NEAR beyond it. The higher code is bisected from the lower one's
     trip point plus the DC step, NEAR either side. A bracket that misses falls
-    back to the plain bisection or is widened."""
+    back to the plain bisection or is widened.
+
+    STEP, the expected shift from one code to the next at decide's input (V),
+    sets the same two brackets where no DC sweep is at hand, and the walk
+    then starts at mid-scale as without it."""
+    if shifts is not None and step is not None:
+        raise TrimError("the bisections take the DC shifts or an expected step, not both")
     if shifts is not None:
         shifts = _checked_shifts(shifts, codes)
+    if step is not None and _finite("the expected step", step) == 0:
+        raise TrimError("the expected step is zero")
+    if shifts is not None or step is not None:
         if isinstance(near, bool) or not isinstance(near, (int, float)) or not near > 0:
             raise TrimError(f"the guessed bracket {near!r} is not a positive number")
     calls = [0]
@@ -182,14 +191,15 @@ def trim(decide, input_offset=0.0, codes=CODES, resolution=RESOLUTION, shifts=No
     (low, high), sweep = walk_to_sign_change(counted, input_offset, codes, start)
 
     residuals = {}
-    if shifts is None:
+    if shifts is None and step is None:
         for code in (low, high):
             trip, _ = trip_point(counted, code, input_offset, resolution)
             residuals[code] = trip - input_offset
     else:
-        step = shifts[high] - shifts[low]
-        if step == 0:
-            raise TrimError(f"codes {low} and {high} have the same DC shift")
+        if shifts is not None:
+            step = shifts[high] - shifts[low]
+            if step == 0:
+                raise TrimError(f"codes {low} and {high} have the same DC shift")
         # The walk has decided the lower code at INPUT_OFFSET, and its trip
         # lies less than a step away on the side away from the higher code's.
         far = input_offset - math.copysign(abs(step) + near, step)

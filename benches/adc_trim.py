@@ -28,8 +28,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import adc as whole                                            # noqa: E402
 from alder import adc, bench, blocks, ngspice, trim             # noqa: E402
 from alder.comparator import trim_comparator                    # noqa: E402
+from alder.converting import TOP_SHARE                          # noqa: E402
 
 PORT_RESOLUTION = 20e-6    # bisection bracket at the ports (V), a hundredth of an LSB
+PORT_NEAR = 0.15e-3        # first half-width around a boundary guessed from the step (V)
 READ_AFTER = 3e-9          # read slice 9 this long after the decision edge (s)
 
 
@@ -115,13 +117,22 @@ def main():
 
     comparator, bare = trim_comparator(header, netlist, whole.ROOT)
 
+    # The bare comparator's step over k sets the bisections' first brackets,
+    # which widen where they miss. The walk and the resolution are the
+    # tester's.
+    low, high = bare.bracket
+    expected = (bare.residuals[high] - bare.residuals[low]) / TOP_SHARE
     ports = PortDecisions(header, netlist, vdd, vref)
-    result = trim.trim(ports.decide, input_offset=half_lsb, resolution=PORT_RESOLUTION)
+    result = trim.trim(ports.decide, input_offset=half_lsb, resolution=PORT_RESOLUTION,
+                       step=expected, near=PORT_NEAR)
     low, high = result.bracket
     if bare.code in result.residuals:
         bare_residual = result.residuals[bare.code]
     else:
-        boundary, _ = trim.trip_point(ports.decide, bare.code, half_lsb, PORT_RESOLUTION)
+        nearest = low if abs(bare.code - low) < abs(bare.code - high) else high
+        guess = half_lsb + result.residuals[nearest] + (bare.code - nearest) * expected
+        boundary, _ = trim.trip_point(ports.decide, bare.code, guess, PORT_RESOLUTION,
+                                      PORT_NEAR * abs(bare.code - nearest))
         bare_residual = boundary - half_lsb
 
     # Step at the ports and at the comparator's pins
@@ -153,6 +164,9 @@ def main():
     print(f"port_step_error_pct = {step_error:.3f}")
     print(f"bare_step_error_pct = {trim.step_error_pct(port_step, bare_step, gain):.3f}")
     print(f"port_decisions = {ports.runs}")
+    print(f"adc_trim: the bisections' first brackets lie {PORT_NEAR * 1e3:g} mV about the "
+          f"boundaries that the bare step over k = {TOP_SHARE} predicts "
+          f"({expected * 1e3:.4f} mV a code)")
     print(f"comparator_decisions = {comparator.runs}")
     print(f"adc_trim: {PortDecisions.START}")
     print("adc_trim: the pin step is TOPN - TOPP of the converter's own comparator "

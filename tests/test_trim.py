@@ -271,6 +271,51 @@ def test_guessed_search_fails_on_garbled_decisions():
 
 
 # ------------------------------------------------------------------------------
+# Trim search from an expected step
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("native, slope, sense, input_offset, bracket, kept", SEARCHES)
+@pytest.mark.parametrize("error", [1.0, 1.08, 0.92])
+def test_stepped_search_matches_the_plain_one(native, slope, sense, input_offset, bracket,
+                                              kept, error):
+    plain = trim(Synthetic(native, slope, sense), input_offset=input_offset)
+    comparator = Synthetic(native, slope, sense)
+    stepped = trim(comparator, input_offset=input_offset, step=slope * error)
+    assert plain.bracket == stepped.bracket == bracket
+    assert plain.code == stepped.code == kept
+    assert stepped.sweep == plain.sweep
+    for code in bracket:
+        truth = comparator.threshold(code) - input_offset
+        assert stepped.residuals[code] == pytest.approx(truth, abs=RESOLUTION)
+    assert stepped.decisions < plain.decisions
+
+
+def test_stepped_search_walks_from_mid_scale():
+    comparator = Synthetic(-2.45e-3)
+    result = trim(comparator, step=STEP)
+    assert sorted(result.sweep) == [0, 16, 17, 18, 19, 20, 31]
+
+
+def test_stepped_search_survives_a_step_of_the_wrong_sign():
+    comparator = Synthetic(-2.45e-3)
+    result = trim(comparator, step=-STEP)
+    assert result.bracket == (19, 20) and result.code == 19
+    assert result.residuals[19] == pytest.approx(-0.035e-3, abs=TOLERANCE)
+    assert result.residuals[20] == pytest.approx(0.655e-3, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("step, shifts, message", [
+    (0.0, None, "step is zero"),
+    (float("nan"), None, "not a finite number"),
+    ("0.7e-3", None, "not a finite number"),
+    (STEP, GOOD, "not both"),
+])
+def test_stepped_search_rejects_a_bad_step(step, shifts, message):
+    with pytest.raises(TrimError, match=message):
+        trim(Synthetic(-2.45e-3), step=step, shifts=shifts)
+
+
+# ------------------------------------------------------------------------------
 # Trip points of the offset bench
 # ------------------------------------------------------------------------------
 
