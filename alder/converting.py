@@ -27,11 +27,16 @@ REST_SIGNS      = (1, -1, 1, -1)
 TRACK_CYCLES    = 3
 STRIDE          = 5                    # copies of each conversion, every STRIDE-th decision read
 
+# At slow, a 2 ns step read every shift within 6.5 uV of a 1 ns step, with
+# 40 % fewer time points.
+MAX_STEP        = 2e-9                 # largest time step of the transient (s)
+
 HOLD            = 20e-9                # probe level held after a falling edge (s)
 PROBE           = 1e-3                 # probe level either side of the rest threshold (V)
 READ_BEFORE     = 1e-9                 # preamp output read this long before the LCK crossing (s)
 DRIFT_SPAN      = 5e-9                 # drift of the reading over this span ahead of it (s)
 INPUT_TOLERANCE = 0.1 * PROBE          # plate differential at a reading against the schedule
+TRACK_TOLERANCE = 0.01e-3              # spread of the threshold entering the read conversions (V)
 EDGE_TOLERANCE  = 0.05                 # share of a period an edge may sit from its place
 
 # ------------------------------------------------------------------------------
@@ -82,9 +87,11 @@ class Cycle:
 
 def _conversion_cycles(code, rest, probed=()):
     """Tracking, then the conversion of CODE, with the decisions numbered in
-    PROBED read and the others run at their residue in both phases."""
+    PROBED read and the others run at their residue in both phases. A
+    conversion with decisions to read ends at the last of them."""
     cycles = [Cycle("track", 0.0, 0.0, code) for _ in range(TRACK_CYCLES)]
-    for number, trial in enumerate(ideal_conversion(code), start=1):
+    last = max(probed, default=BITS)
+    for number, trial in enumerate(ideal_conversion(code)[:last], start=1):
         level = TOP_SHARE * trial.residue
         if number in probed:
             probe = rest + (PROBE if trial.bit else -PROBE)
@@ -98,14 +105,16 @@ def schedule(rest, conversions=CONVERSIONS, lead=LEAD, stride=STRIDE):
     """Cycles of one transient around a rest threshold REST (V): warm-up and
     rest cycles at REST +- PROBE, an unread lead conversion, then STRIDE
     copies of each read conversion, the signs alternating. Copy k reads
-    decisions k + 1, k + 1 + STRIDE and so on.
+    decisions k + 1, k + 1 + STRIDE and so on, and ends at the last of them.
 
     A read decision's plates sit at the probe level of its own sign from its
     rising LCK edge to HOLD after its falling edge, and at its residue for the
     rest of the evaluation. It is the decision of a code whose residue there
     lies near the threshold. Every other decision runs at its residue
     throughout, so the STRIDE - 1 decisions before a read one keep their
-    whole history."""
+    whole history. The decisions after a copy's last read one are left out,
+    because the next conversion's tracking cycles clear the preamp's memory
+    of them (read checks this)."""
     cycles = [Cycle("warm", rest + PROBE, rest + PROBE) for _ in range(WARM_CYCLES)]
     cycles += [Cycle("rest", rest + sign * PROBE, rest + sign * PROBE) for sign in REST_SIGNS]
     if lead is not None:
@@ -153,7 +162,7 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.10g} {v:.10g}" for t, v in points) + ")"
 
 
-def deck(header, netlist, root, vdd, temp, lines, cycles, data, step=1e-9):
+def deck(header, netlist, root, vdd, temp, lines, cycles, data, step=MAX_STEP):
     """The comparator between two 10.24 pF top plates fed from bench sources
     through TOP_RES, clocked through 50 ohm at the converter's rate, trim
     lines at the levels in LINES ({line: 0 or 1}). The run writes time, LCK,
@@ -211,6 +220,7 @@ class Reading:
     rest: float                     # threshold at rest in the transient (V)
     shifts: dict                    # {conversion: [shift at decisions 1 to 10] (V)}
     drift: float                    # largest input-referred drift over DRIFT_SPAN (V)
+    entry: float                    # spread of the threshold entering the read conversions (V)
 
 
 def falling_edges(time, lck, vdd):
@@ -267,7 +277,8 @@ def read(time, lck, vin, vout, vdd, cycles, period=bench.PERIOD):
     outputs = np.interp(moments, time, vout)
     earlier = np.interp(moments - DRIFT_SPAN, time, vout)
     for number, (cycle, value) in enumerate(zip(cycles, inputs)):
-        if cycle.role in ("rest", "decide") and abs(value - cycle.probe) > INPUT_TOLERANCE:
+        if cycle.role in ("rest", "track", "decide") and \
+                abs(value - cycle.probe) > INPUT_TOLERANCE:
             raise SimulationError(f"cycle {number} reads {value * 1e3:.4f} mV at the plates, "
                                   f"the schedule {cycle.probe * 1e3:.4f} mV")
 
@@ -300,7 +311,27 @@ def read(time, lck, vin, vout, vdd, cycles, period=bench.PERIOD):
         raise SimulationError("the schedule holds no decision to read")
     read_cycles = [number for number, cycle in enumerate(cycles) if cycle.role == "decide"]
     drift = max(abs(outputs[number] - earlier[number]) / gain for number in rest + read_cycles)
-    return Reading(gain, rest_threshold, shifts, drift)
+
+    # Copies end at their last read decision, so the tracking cycles must give
+    # every read conversion the same start, whatever the copy before it ran.
+    entering = [thresholds[number] for number in _entries(cycles)]
+    entry = max(entering) - min(entering) if entering else 0.0
+    if entry > TRACK_TOLERANCE:
+        raise SimulationError(f"the threshold at the last tracking cycle spreads "
+                              f"{entry * 1e3:.4f} mV over the read conversions")
+    return Reading(gain, rest_threshold, shifts, drift, entry)
+
+
+def _entries(cycles):
+    """The last tracking cycle ahead of each conversion that holds a read
+    decision."""
+    entries, last = [], None
+    for number, cycle in enumerate(cycles):
+        if cycle.role == "track":
+            last = number
+        elif cycle.role == "decide" and last is not None and last not in entries:
+            entries.append(last)
+    return entries
 
 
 def _middle(cycles, rest):

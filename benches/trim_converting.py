@@ -43,16 +43,21 @@ def main():
         readings[code] = converting.read(*converting.read_data(data), vdd, cycles)
 
     print(describe(netlist))
-    print("Threshold shifts from the comparator netlist above, one transient a trim code: "
+    print("Threshold shifts from the comparator netlist above, one transient a trim code "
+          f"with a largest step of {converting.MAX_STEP * 1e9:g} ns: "
           f"{converting.WARM_CYCLES} warm-up and {len(converting.REST_SIGNS)} rest cycles, "
           f"conversion {converting.LEAD} unread, then conversions "
           + " and ".join(str(code) for code in converting.CONVERSIONS)
-          + f", each {converting.STRIDE} times with every {converting.STRIDE}th decision read")
+          + f", each {converting.STRIDE} times with every {converting.STRIDE}th decision read "
+          "and each copy cut after its last read decision")
     print(f"A read decision's plates sit at the rest threshold +-{converting.PROBE * 1e3:g} mV "
           f"(its own sign) from its rising LCK edge to {converting.HOLD * 1e9:g} ns after "
           "its falling edge, and at its residue for the rest of the evaluation; every other "
           f"decision sits at its residue throughout. Plate differential: the ideal register's "
           f"residue times {converting.TOP_SHARE}")
+    print(f"Every conversion follows {converting.TRACK_CYCLES} tracking cycles at 0 V, and the "
+          "threshold at the last of them may spread at most "
+          f"{converting.TRACK_TOLERANCE * 1e3:g} mV over the read conversions")
     for code in CODES:
         reading = readings[code]
         shift, conversion, decision = converting.worst(reading.shifts)
@@ -63,6 +68,8 @@ def main():
         print(f"code_{code}_cpu_s = {seconds[code]:.1f}")
         print(f"Code {code}: largest shift {shift * 1e3:+.4f} mV at decision {decision} "
               f"of conversion {conversion}")
+        print(f"Code {code}: threshold at the last tracking cycle spreads "
+              f"{reading.entry * 1e3:.4f} mV over the read conversions")
         for conversion, values in reading.shifts.items():
             print(f"Code {code}, conversion {conversion}, shift per decision (mV): "
                   + " ".join(f"{value * 1e3:+.4f}" for value in values))

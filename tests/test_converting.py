@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from alder import bench, converting
+from alder.comparator import LINES
 from alder.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -76,6 +77,67 @@ def test_decisions_before_a_read_one_run_at_their_residue(stride):
         for back in range(1, min(stride, cycle.decision)):
             before = cycles[number - back]
             assert before.role == "real" and before.decision == cycle.decision - back
+
+
+def conversions(cycles):
+    """The schedule's conversions as lists of cycles, each from its first
+    tracking cycle."""
+    groups = []
+    for cycle in cycles:
+        if cycle.role == "track" and (not groups or groups[-1][-1].role != "track"):
+            groups.append([])
+        if groups:
+            groups[-1].append(cycle)
+    return groups
+
+
+@pytest.mark.parametrize("stride", [1, 2, 3, 5, 10])
+def test_read_copies_end_at_their_last_read_decision(stride):
+    groups = conversions(converting.schedule(REST, stride=stride))
+    lead, copies = groups[0], groups[1:]
+    assert [cycle.decision for cycle in lead[converting.TRACK_CYCLES:]] == list(range(1, 11))
+    assert all(cycle.role in ("track", "real") for cycle in lead)
+    assert len(copies) == 2 * stride
+    for copy in copies:
+        read = [cycle.decision for cycle in copy if cycle.role == "decide"]
+        assert read and copy[-1].role == "decide" and copy[-1].decision == max(read)
+
+
+@pytest.mark.parametrize("stride", [1, 3, 5])
+def test_read_decision_follows_tracking_and_every_earlier_decision(stride):
+    cycles = converting.schedule(REST, stride=stride)
+    for number, cycle in enumerate(cycles):
+        if cycle.role != "decide":
+            continue
+        first = number - cycle.decision + 1
+        before = cycles[first:number]
+        assert [(c.conversion, c.decision) for c in before] == \
+            [(cycle.conversion, n) for n in range(1, cycle.decision)]
+        track = cycles[first - converting.TRACK_CYCLES:first]
+        assert all(c.role == "track" and c.probe == c.late == 0.0 for c in track)
+        assert cycles[first - converting.TRACK_CYCLES - 1].role != "track"
+
+
+def test_schedule_length():
+    # 6 warm-up and rest cycles, the whole lead, then copies cut after
+    # decisions 6 to 10
+    assert len(converting.schedule(REST)) == 6 + 13 + 2 * (9 + 10 + 11 + 12 + 13)
+
+
+EXTRACTED = """* alder_comparator, extracted by Magic
+.subckt alder_comparator TOPP TOPN LCK COMP VDD VSS
+X0 a b c VDD sg13_lv_pmos ad=0.17p w=0.5u l=0.5u
+C0 outp VSS 1.5f
+.ends
+"""
+
+
+def test_deck_covers_every_cycle_at_a_2_ns_step():
+    cycles = converting.schedule(REST)
+    lines = {line: 0 for line in LINES}
+    text = converting.deck("* slow", EXTRACTED, "/root", VDD, 0, lines, cycles, "run.data")
+    tran = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert tran == [f"tran 2e-09 {len(cycles) * bench.PERIOD:.10g} 0 2e-09"]
 
 
 def test_clock_at_the_converter_rate():
@@ -177,6 +239,46 @@ def test_inverted_output_fails():
         converting.read(time, lck, vin, -vout, VDD, cycles)
 
 
+def entry_cycles(cycles):
+    return [number for number, (cycle, after) in enumerate(zip(cycles, cycles[1:]))
+            if cycle.role == "track" and after.role != "track"]
+
+
+def shift_cycle(time, vout, number, threshold, gain=GAIN):
+    inside = (time >= number * bench.PERIOD) & (time < (number + 1) * bench.PERIOD)
+    vout = vout.copy()
+    vout[inside] -= gain * threshold
+    return vout
+
+
+def test_entry_spread_reads_back():
+    cycles = converting.schedule(REST)
+    time, lck, vin, vout = synthetic(cycles, PLANTED)
+    entries = entry_cycles(cycles)
+    assert len(entries) == 11
+    vout = shift_cycle(time, vout, entries[4], 6e-6)
+    reading = converting.read(time, lck, vin, vout, VDD, cycles)
+    assert reading.entry == pytest.approx(6e-6, abs=2e-7)
+
+
+def test_unread_lead_is_left_out_of_the_entry_spread():
+    cycles = converting.schedule(REST)
+    time, lck, vin, vout = synthetic(cycles, PLANTED)
+    vout = shift_cycle(time, vout, entry_cycles(cycles)[0], 50e-6)
+    assert converting.read(time, lck, vin, vout, VDD, cycles).entry == pytest.approx(0, abs=2e-7)
+
+
+@pytest.mark.parametrize("first, second", [(6e-6, -6e-6), (-6e-6, 6e-6)])
+def test_entry_spread_over_the_tolerance_fails(first, second):
+    cycles = converting.schedule(REST)
+    time, lck, vin, vout = synthetic(cycles, PLANTED)
+    entries = entry_cycles(cycles)
+    vout = shift_cycle(time, vout, entries[2], first)
+    vout = shift_cycle(time, vout, entries[9], second)
+    with pytest.raises(SimulationError, match="tracking"):
+        converting.read(time, lck, vin, vout, VDD, cycles)
+
+
 # ------------------------------------------------------------------------------
 # Missing or garbled runs
 # ------------------------------------------------------------------------------
@@ -217,6 +319,16 @@ def test_plates_off_schedule_fail():
     time, lck, vin, vout = synthetic(cycles, PLANTED)
     with pytest.raises(SimulationError, match="at the plates"):
         converting.read(time, lck, vin + 0.5e-3, vout, VDD, cycles)
+
+
+def test_plates_off_zero_while_tracking_fail():
+    cycles = converting.schedule(REST)
+    time, lck, vin, vout = synthetic(cycles, PLANTED)
+    number = entry_cycles(cycles)[5]
+    inside = (time >= number * bench.PERIOD) & (time < (number + 1) * bench.PERIOD)
+    vin = vin + np.where(inside, 0.5e-3, 0.0)
+    with pytest.raises(SimulationError, match=f"cycle {number} reads"):
+        converting.read(time, lck, vin, vout, VDD, cycles)
 
 
 def test_clock_out_of_place_fails():
