@@ -349,11 +349,11 @@ class Comparator:
             self.session.command(f"alter v{line} dc={self.vdd * bit}")
         self.code = code
 
-    def _clock(self, reset, evaluate, evaluations):
+    def _clock(self, resets, evaluate):
         high, low, edge = self.vdd, 0.0, EDGE
         points = [(0, high)]
         start = 0.0
-        for number in range(evaluations):
+        for number, reset in enumerate(resets):
             if number:
                 points.append((start + edge, high))
             fall = start + reset
@@ -368,25 +368,26 @@ class Comparator:
     def decide(self, code, volts, first=None, reset=None, evaluate=EVALUATE, step=STEP):
         """COMP of CODE at VOLTS. Without FIRST the run holds one evaluation,
         HOLD after the operating point unless RESET is given. With FIRST it
-        holds two, each after RESET (10 ns unless given): the first sees
-        FIRST, the second VOLTS, and the second is read."""
+        holds two, the first HOLD after the operating point and the second
+        after RESET (10 ns unless given): the first sees FIRST, the second
+        VOLTS, and the second is read."""
         if not 0 <= code < 2 ** TRIM_BITS or int(code) != code:
             raise ValueError(f"trim code {code} is outside 0 to {2 ** TRIM_BITS - 1}")
         if int(code) != self.code:
             self._lines(int(code))
 
+        # The operating point settles the preamplifier at the first input, so
+        # a longer reset ahead of the first evaluation would change nothing.
         if first is None:
-            reset = HOLD if reset is None else reset
-            evaluations = 1
+            resets = [HOLD if reset is None else reset]
             first = volts
         else:
-            reset = RESET if reset is None else reset
-            evaluations = 2
+            resets = [HOLD, RESET if reset is None else reset]
         # The input moves from FIRST to VOLTS as the second reset phase begins.
-        move = reset + evaluate + EDGE
+        move = resets[0] + evaluate + EDGE
         self.session.command(self._input_source("vtopn", VCM + first / 2, VCM + volts / 2, move))
         self.session.command(self._input_source("vtopp", VCM - first / 2, VCM - volts / 2, move))
-        points, stop = self._clock(reset, evaluate, evaluations)
+        points, stop = self._clock(resets, evaluate)
         pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
         self.session.command(f"alter @vclk[pwl] = [ {pwl} ]")
         # An input within microvolts of the trip point can still stop the step
@@ -406,7 +407,7 @@ class Comparator:
         self.session.command("destroy all")
         self.runs += 1
         try:
-            return read_decision(*waves, self.vdd, evaluations)
+            return read_decision(*waves, self.vdd, len(resets))
         except TrimError as error:
             raise SimulationError(f"code {code}, input {volts * 1e3:.4f} mV: {error}") from error
 

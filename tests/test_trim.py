@@ -578,13 +578,14 @@ def test_memory_decision_keeps_two_evaluations():
     session = RecordingSession([0, 1])
     decision = comparator_on(session).decide(16, 1e-3, first=-3e-3, reset=192e-9, step=0.5e-9)
     assert decision == 1
-    assert session.sent("tran") == ["tran 5e-10 4.04e-07 0 5e-10"]
+    # the first evaluation HOLD after the operating point, the read one after the full reset
+    assert session.sent("tran") == ["tran 5e-10 2.14e-07 0 5e-10"]
     assert session.sent("alter @vclk") == [
-        "alter @vclk[pwl] = [ 0 1.2 1.92e-07 1.2 1.925e-07 0 2.02e-07 0 2.025e-07 1.2 "
-        "3.94e-07 1.2 3.945e-07 0 4.04e-07 0 ]"]
+        "alter @vclk[pwl] = [ 0 1.2 2e-09 1.2 2.5e-09 0 1.2e-08 0 1.25e-08 1.2 "
+        "2.04e-07 1.2 2.045e-07 0 2.14e-07 0 ]"]
     plate = pwl_values(session.sent("alter @vtopn")[0])
-    assert plate == pytest.approx([0, VCM - 1.5e-3, 202.5e-9, VCM - 1.5e-3,
-                                   203e-9, VCM + 0.5e-3])
+    assert plate == pytest.approx([0, VCM - 1.5e-3, 12.5e-9, VCM - 1.5e-3,
+                                   13e-9, VCM + 0.5e-3])
 
 
 @pytest.mark.parametrize("message", ["Error: unknown model",
