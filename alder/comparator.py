@@ -384,9 +384,13 @@ class Comparator:
         else:
             resets = [HOLD, RESET if reset is None else reset]
         # The input moves from FIRST to VOLTS as the second reset phase begins.
+        # The operating point takes each source's DC value, not its PWL value
+        # at 0, so the DC value is set to FIRST as well.
         move = resets[0] + evaluate + EDGE
-        self.session.command(self._input_source("vtopn", VCM + first / 2, VCM + volts / 2, move))
-        self.session.command(self._input_source("vtopp", VCM - first / 2, VCM - volts / 2, move))
+        for name, sign in (("vtopn", 1), ("vtopp", -1)):
+            start, end = VCM + sign * first / 2, VCM + sign * volts / 2
+            self.session.command(f"alter @{name}[dc] = {start:.9g}")
+            self.session.command(self._input_source(name, start, end, move))
         points, stop = self._clock(resets, evaluate)
         pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
         self.session.command(f"alter @vclk[pwl] = [ {pwl} ]")

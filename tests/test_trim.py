@@ -569,9 +569,12 @@ def test_decision_is_one_evaluation_after_the_operating_point():
     assert session.sent("tran") == [f"tran {DECISION_STEP:.3g} {HOLD + EVALUATE:.6g} 0 {DECISION_STEP:.3g}"]
     clock = pwl_values(session.sent("alter @vclk")[0])
     assert clock == pytest.approx([0, 1.2, HOLD, 1.2, HOLD + 0.5e-9, 0.0, HOLD + EVALUATE, 0.0])
-    for source, sign in (("alter @vtopn", 1), ("alter @vtopp", -1)):
-        levels = pwl_values(session.sent(source)[0])[1::2]
+    for source, sign in (("vtopn", 1), ("vtopp", -1)):
+        levels = pwl_values(session.sent(f"alter @{source}[pwl]")[0])[1::2]
         assert levels == pytest.approx([VCM + sign * 0.5e-3] * 3)
+        # the operating point takes the DC value, so it holds the input too
+        dc = session.sent(f"alter @{source}[dc]")
+        assert len(dc) == 1 and float(dc[0].split("=")[1]) == pytest.approx(VCM + sign * 0.5e-3)
 
 
 def test_memory_decision_keeps_two_evaluations():
@@ -583,9 +586,12 @@ def test_memory_decision_keeps_two_evaluations():
     assert session.sent("alter @vclk") == [
         "alter @vclk[pwl] = [ 0 1.2 2e-09 1.2 2.5e-09 0 1.2e-08 0 1.25e-08 1.2 "
         "2.04e-07 1.2 2.045e-07 0 2.14e-07 0 ]"]
-    plate = pwl_values(session.sent("alter @vtopn")[0])
+    plate = pwl_values(session.sent("alter @vtopn[pwl]")[0])
     assert plate == pytest.approx([0, VCM - 1.5e-3, 12.5e-9, VCM - 1.5e-3,
                                    13e-9, VCM + 0.5e-3])
+    # the operating point sits at the first input
+    assert float(session.sent("alter @vtopn[dc]")[0].split("=")[1]) == pytest.approx(VCM - 1.5e-3)
+    assert float(session.sent("alter @vtopp[dc]")[0].split("=")[1]) == pytest.approx(VCM + 1.5e-3)
 
 
 @pytest.mark.parametrize("message", ["Error: unknown model",
