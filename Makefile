@@ -53,21 +53,23 @@ pending:
 	@cat signoff/pending
 
 # The configurations run side by side, each on its own share of the cores:
-# the comparator and the crossings one core each, the converter the rest (at
-# least one). Each log is printed whole when all have ended, with the CPU and
-# wall time of its configuration (GNU time), and make fails if any
-# configuration failed.
+# the port trim two (its two samples, the longest single-thread runs, start
+# at once), the comparator and the crossings one each, and the converter all
+# but two, so the four overlap on two cores until the short ones end. Each
+# log is printed whole when all have ended, with the CPU and wall time of its
+# configuration (GNU time), and make fails if any configuration failed.
 
 TIME  := /usr/bin/time
 CORES ?= $(shell nproc)
 ALDER_CORES := $(shell cores=$(CORES); echo $$(( cores > 3 ? cores - 2 : 1 )))
+PORTS_CORES := $(shell cores=$(CORES); echo $$(( cores > 3 ? 2 : 1 )))
 
 signoff: all
 	@test -x $(TIME) || { echo "missing $(TIME) (GNU time)"; exit 1; }
 	@mkdir -p build/logs; pids=""; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in alder) cores=$(ALDER_CORES) ;; *) cores=1 ;; esac; \
+	  case $$name in alder) cores=$(ALDER_CORES) ;; alder_ports) cores=$(PORTS_CORES) ;; *) cores=1 ;; esac; \
 	  $(TIME) -f "$$name: %U s user, %S s system, %e s wall" -o build/logs/$$name.time \
 	    $(SIGNOFF) run -j $$cores $$config >build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \

@@ -10,6 +10,8 @@ ADC_DAT        ?= $(ADC_OUT)/spec/adc/tt/adc.dat
 MODEL_OUT      := $(PLOTS_OUT)/model
 RESULTS_RUN    ?= build/signoff/alder
 RESULTS_CONFIG ?= $(CONFIG)
+PORTS_RUN      ?= build/signoff/alder_ports
+PORTS_CONFIG   ?= signoff/alder_ports.toml
 RESULTS_ROOT   ?= .
 RUN_NAME       ?=
 
@@ -53,12 +55,15 @@ plot-model: setup all
 # ------------------------------------------------------------------------------
 # Results table
 # ------------------------------------------------------------------------------
-# RUN_NAME names the run in the table, for example
+# RUN_NAME names the run in the tables, for example
 # make results-table RUN_NAME="clean-clone CI run of commit abc1234". A run
-# made in another clone takes that clone's configuration and root, because
-# its rows may differ from the checkout's.
+# made in another clone takes that clone's configurations and root, because
+# their rows may differ from the checkout's. The port trim's rows have a
+# table of their own, from signoff/alder_ports.toml.
 
 results-table: | setup
 	@test -n "$(RUN_NAME)" || { echo "results-table needs RUN_NAME"; exit 1; }
 	$(PYTHON) tools/results_table.py $(RESULTS_RUN) --config $(RESULTS_CONFIG) \
 	  --root $(RESULTS_ROOT) --run-name "$(RUN_NAME)" --out doc/results_table.rst
+	$(PYTHON) tools/results_table.py $(PORTS_RUN) --config $(PORTS_CONFIG) \
+	  --root $(RESULTS_ROOT) --run-name "$(RUN_NAME)" --out doc/results_ports.rst
