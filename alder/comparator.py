@@ -302,8 +302,10 @@ def comparator_deck(header, netlist, root, vdd=1.2, temp=27):
         "XDUT topp topn lck " + " ".join(LINES) + " comp vdd 0 alder_comparator",
         # An input within microvolts of the trip point leaves the latch
         # metastable, and without a shunt on every node the step control
-        # then fails.
-        f".option {SOLVER}",
+        # then fails. Each decision's operating point needs gmin stepping,
+        # so the direct Newton attempt ahead of it is skipped (design notes,
+        # section 4.7).
+        f".option {SOLVER} noopiter",
         "XLOAD compb comp vdd 0 sg13g2_inv_1",
         # The SR latch has a metastable DC solution, which resolves so fast in
         # the first reset phase that the step control can fail. A nodeset is

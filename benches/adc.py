@@ -98,9 +98,11 @@ def deck(header, netlist, vdd, vref, code, stop, inputs=None, control=None,
     FROM_OP starts the transient from an operating point, with the .ic nodes
     held there, instead of from the .ic nodes alone (uic)."""
     # The operating point of the whole converter needs 1 Tohm on every node
-    # to converge on some mismatch draws; it moves no node measurably.
+    # to converge on some mismatch draws; it moves no node measurably. It
+    # goes straight to gmin stepping, which it needs anyway (design notes,
+    # section 4.10).
     start = "" if from_op else " uic"
-    shunt = ".option rshunt=1e12\n" if from_op else ""
+    shunt = ".option rshunt=1e12 noopiter\n" if from_op else ""
     if inputs is None:
         points_p, points_n = input_schedule(six_levels(vref))
         inputs = (pwl(points_p), pwl(points_n))

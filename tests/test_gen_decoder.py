@@ -43,13 +43,28 @@ def test_output_on_an_input_net_gets_its_own_buffer():
     assert "ABTH16 n6 dTH16 decoder_buffer" in text
 
 
-def test_drivers_are_kit_buffers_in_banks_of_31():
+def test_drivers_are_kit_inverters_in_banks_of_31():
     text = gen_decoder.netlist(design({}))
     body = text[text.index(".subckt alder_trim_drivers"):]
-    assert "XB1 L1 DL1 VDD VSS sg13g2_buf_1" in body
-    assert "XB31 L31 DL31 VDD VSS sg13g2_buf_1" in body
-    assert "XB32" not in body
-    assert body.count("sg13g2_buf_1") == 31
+    assert "XI1 L1 DL1 VDD VSS sg13g2_inv_1" in body
+    assert "XI31 L31 DL31 VDD VSS sg13g2_inv_1" in body
+    assert "XI32" not in body
+    assert body.count("sg13g2_inv_1") == 31
+
+
+def test_each_bank_inverts_the_lines_of_the_other_polarity():
+    # The drivers invert, so TH comes from the decoder's THB lines and THB
+    # from its TH lines.
+    text = Path(__file__).resolve().parents[1].joinpath(
+        "spice", "alder_comparator_decoded.spice").read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    banks = {line.split()[0]: line.split()[1:] for line in joined.splitlines()
+             if line.startswith(("XDTH ", "XDTHB "))}
+    units = range(1, 32)
+    assert banks["XDTH"] == ([f"DTHB{unit}" for unit in units] + [f"TH{unit}" for unit in units]
+                             + ["VDD", "VSS", "alder_trim_drivers"])
+    assert banks["XDTHB"] == ([f"DTH{unit}" for unit in units] + [f"THB{unit}" for unit in units]
+                              + ["VDD", "VSS", "alder_trim_drivers"])
 
 
 def test_every_subcircuit_stays_under_100_ports():

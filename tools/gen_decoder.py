@@ -6,7 +6,7 @@
 # types those gates out as XSPICE digital instances, with bridges at the pins.
 # XSPICE gates hold their levels in a DC analysis, where d_cosim gives none,
 # and a circuit can hold only one d_cosim instance, which the register takes.
-# A second subcircuit holds the kit buffers that drive the lines into the
+# A second subcircuit holds the kit inverters that drive the lines into the
 # comparator, because an XSPICE bridge must not drive an analog block.
 
 import argparse
@@ -31,7 +31,7 @@ GATES = {
 
 GATE_DELAY = "20p"          # explicit, because XSPICE gates default to 1 ns
 EDGE = "100p"               # bridge output edges
-DRIVER_CELL = "sg13g2_buf_1"  # static lines, so the smallest buffer
+DRIVER_CELL = "sg13g2_inv_1"  # static lines, so the smallest cell
 WIRE_LOAD = "5f"            # each line from the decoder to the trim switches
 RULE = "* " + "=" * 78
 
@@ -112,15 +112,17 @@ def netlist(design):
 
 
 def drivers():
-    """Kit buffers from 31 of the decoder's lines (D prefix) to the
-    comparator's. The converter takes two banks, one for TH and one for THB,
-    because ngspice silently misconnects a subcircuit of more than about 100
-    ports."""
+    """Kit inverters from 31 of the decoder's lines (D prefix) to the
+    comparator's lines of the other polarity. The converter takes two banks,
+    DTHB into TH and DTH into THB, because ngspice silently misconnects a
+    subcircuit of more than about 100 ports. An inverter has half the
+    transistors of a buffer, and the whole converter's runs evaluate every
+    one of them at each step."""
     ins = [f"DL{unit}" for unit in range(1, UNITS + 1)]
     outs = [f"L{unit}" for unit in range(1, UNITS + 1)]
     lines = wrapped(f".subckt {DRIVERS}", ins + outs + ["VDD", "VSS"])
     for unit in range(1, UNITS + 1):
-        lines.append(f"XB{unit} L{unit} DL{unit} VDD VSS {DRIVER_CELL}")
+        lines.append(f"XI{unit} L{unit} DL{unit} VDD VSS {DRIVER_CELL}")
     for unit in range(1, UNITS + 1):
         lines.append(f"CW{unit} L{unit} VSS {WIRE_LOAD}")
     return lines + [f".ends {DRIVERS}", ""]
