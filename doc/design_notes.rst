@@ -438,7 +438,9 @@ and the fix that was taken.
    signoff/pending after this first attempt. A suspected cause, not yet run:
    the NMOS switches of the units on the output that sits at the rail cut
    off, and their unit and twin nodes recharge from that output after it.
-   Each code took 328 to 434 s of ngspice CPU in that run.
+   Each code took 328 to 434 s of ngspice CPU in that run. Each read copy
+   now ends at its last read decision, and the transient takes steps of up
+   to 2 ns (section 4.8).
 
 3.11 Trim step through the ports
    Through the ports the step between the trim's bracketing codes read
@@ -503,6 +505,214 @@ and the fix that was taken.
    .ci/run now puts the first Icarus of version 13 or later on PATH ahead of
    the others and stops when there is none, and the flow bench fails with
    that reason on an older one.
+
+4.5 CI past its CPU budget
+   The clean-clone CI run of commit 0202611 took 400.5 CPU-minutes and
+   1 h 28 min on 8 cores (design review, C3), against a budget of 200
+   CPU-minutes and 45 minutes. Each bench was first run once at one corner
+   on that commit, side by side on the 8 cores (``signoff sim
+   signoff/alder.toml BENCH --corner C -j 1``, user time from GNU time), and
+   each saving of sections 4.6 to 4.12 was counted against it. The table
+   gives the user time of those runs and of the same runs after the change,
+   with the commit that made each.
+
+   ===============  ======  ====================  ===========  ====================
+   Bench            Corner  Runs                  Before (s)   After (s), commit
+   ===============  ======  ====================  ===========  ====================
+   offset           slow    nominal, 2 samples    425.2        120.7, 78b8a65
+   adc              tt      nominal               905.3        see the CI run below
+   adc_trim         tt      2 samples             3393.2       2238.8, 6df0321
+   trim_converting  slow    nominal               1143.6       634.5, e352246
+   model            tt      2 samples             47.8         26.5, aae1e3e
+   noise            tt      nominal               76.9         unchanged
+   decision         slow    nominal               150.8        67, by hand
+   ===============  ======  ====================  ===========  ====================
+
+   The adc bench's six-level transient, about 14 CPU-minutes a corner, was
+   left as it is. A first clean-clone CI run with the savings (commit
+   437fecb, ``.ci/run`` under ``env -i`` with an empty HOME) took 204.3
+   CPU-minutes and 49 min 53 s: alder 181.5, alder_comparator 7.8 and
+   alder_crossings 10.5 CPU-minutes, the rest the build and pytest. Of
+   alder's runs the three adc runs took 44.8 minutes, the two port trims
+   36.1, the 63 offset runs 34.9, the three trim_converting runs 33.5 and
+   the 60 model runs 10.7, with the two faults' reruns after them. The same
+   ngspice deck run alone took 29.8 s of CPU and 32.1 to 36.3 s with eight
+   copies side by side, so a full machine adds about 16 % to every run's
+   CPU time.
+
+4.6 Trim sweep through gmin stepping
+   The trim sweep (alder.blocks.trim_sweep, in the offset, model, adc,
+   adc_trim and trim_converting benches) nested 13 inputs inside 32 codes,
+   and each code step moved the trim lines and the input from one end of
+   the span to the other at once, which starts Newton far from the
+   solution. On slow sample 1 (extracted, run by hand) the nested sweep took
+   30.2 s of CPU. One sweep a code, each from its own operating point, took
+   4.9 s there and gave the same balance points within 0.5 nV, but at tt
+   (the model bench's deck of sample 1) it took 22.5 s against 18.0 s,
+   because 26 of the 32 operating points needed dynamic gmin stepping, and
+   at fast 17 s with 31. The sweep is now one DC sweep of a single source
+   through every point: each code's 13 inputs, the direction alternating,
+   and between two codes seven steps at the input where the sweep turns, in
+   which the trim lines ramp from one code's levels to the next. Every
+   point then starts from the last. With three steps between codes the tt
+   deck still met 22 gmin steppings and took 15.2 s, with seven and fifteen
+   one each, 3.9 and 5.0 s. With seven the sweep takes 3.9 s at tt, 4.6 s at
+   slow and 5.8 s at fast, and its balance points lie within 0.11 uV of the
+   nested sweep's (tt and slow) and within 0.02 uV of the per-code sweep's
+   (fast). The model bench at tt on two samples took 26.5 s of CPU against
+   47.8 s, with the same SNDR and DNL and trim shifts that moved in the
+   fourth decimal of a millivolt (``signoff sim signoff/alder.toml model
+   --corner tt --samples 2``, extracted).
+
+4.7 Trim decisions read at a second evaluation
+   Each trim decision was one transient of two 10 ns reset and evaluation
+   cycles, read at the end of the second, about 3.4 s on the extraction. A
+   decision now starts from an operating point with the latch in reset and
+   the plates already at its input, holds reset for 2 ns and reads its one
+   evaluation, which is how the converter reads a settled preamplifier. The
+   offset bench also starts its bisections from the DC sweep's balance
+   points: the walk from the code nearest the input, the lower bracketing
+   code between the input and one DC step beyond it, and every further code
+   within 75 uV (0.15 mV two codes or more away) of its nearest known
+   neighbour's trip point plus the DC step, at the same resolution. The
+   memory check keeps its two evaluations and its 192 ns reset before the
+   read one, and its first evaluation now also follows the operating point
+   after 2 ns. The table gives each figure at slow before and after
+   (``signoff sim signoff/alder.toml offset --corner slow --samples 2``,
+   extracted, commits 0202611 and 78b8a65):
+
+   ==================  =================  =================  =================
+   Figure              slow               sample 1           sample 2
+   ==================  =================  =================  =================
+   kept code           15 / 16            14 / 15            15 / 15
+   residual low (mV)   -0.2402 / -0.4412  -0.1699 / -0.3789  -0.1230 / -0.3279
+   residual high (mV)  0.4277 / 0.2266    0.4746 / 0.2794    0.5449 / 0.3428
+   trimmed_mv          0.1855 / 0.2032    0.0879 / 0.4747    0.0996 / 0.3045
+   untrimmed_mv        0.0938 / -0.1073   0.8084 / 0.6024    0.2109 / 0.0075
+   decisions           66 / 54            41 / 29            32 / 24
+   ==================  =================  =================  =================
+
+   The new reading moved the residuals by -0.19 to -0.21 mV while the
+   brackets, the clocked step and the DC figures held, so the kept code moved
+   by one on the nominal run and on sample 1. On the nominal run the clocked
+   span read 10.3478 mV against 10.2883 mV, the clocked middle step 0.6678
+   against 0.6680 mV, and the trip after a 0 and after a 1 0.3274 and
+   0.2805 mV against -0.2723 and -0.3191 mV, because they are read at the
+   new kept code; their difference held (0.0469 mV). The three runs took
+   121 s of CPU against 425 s. On the schematic at tt the kept code went
+   from 15 to 16 on a near tie (residuals -0.3223 and +0.3340 mV against
+   -0.3267 and +0.3225 mV, before the fix below), and the adc bench's own
+   search keeps 16 instead of 15 there. Two evaluations of the same input
+   with a full 192 ns reset between them read 0.2969 mV at slow on code 16,
+   against 0.2031 mV for the one evaluation, so the preamplifier still holds
+   about 0.09 mV of the first decision after the converter's own reset
+   phase. That memory is the next work on the comparator.
+
+   The first version of the one-evaluation read set only the plates' PWL
+   values, and ngspice takes a source's DC value for the operating point,
+   so every decision's operating point sat at zero input and the plates
+   stepped to the input at the start of the transient. The DC value now
+   holds the input too. On slow sample 1 this moved both residuals by
+   11 uV, and the nominal run and sample 2 read the same to 0.1 uV. The
+   hold before the evaluation read the same trip point at 1, 2 and 5 ns. A
+   largest step of 0.25 ns read every trip point of the nominal fast run and
+   two samples exactly as 0.1 ns did, in 206 s of CPU against 233 s, while
+   0.5 ns moved every residual by about +11 uV, so the decisions now take
+   0.25 ns. Every decision's operating point needs dynamic gmin stepping,
+   and skipping the direct Newton attempt ahead of it (noopiter) read the
+   same figures on the nominal run and two samples at tt in 138.3 s of CPU
+   against 150.6 s, the two versions side by side, so the decks now set it.
+   At fast the saving was within the spread of the timing.
+
+4.8 Converting bench in fewer cycles
+   The trim_converting bench simulated 149 cycles a code with steps of up
+   to 1 ns, 265 to 292 s of CPU a code at slow. The three tracking cycles
+   at 0 V ahead of each conversion clear the preamplifier's memory of what
+   came before them: after different earlier copies the threshold at the
+   last tracking cycle differed by 1.3 uV at most, and decision 1 by
+   0.1 uV. Each read copy now ends at its last read decision, 129 cycles a
+   code, and the bench fails where that tracking threshold spreads by more
+   than 0.01 mV over the read conversions. The largest step is 2 ns, which
+   halves the time points. At slow (``signoff sim signoff/alder.toml
+   trim_converting --corner slow``, extracted, both versions) every
+   per-decision shift agreed with the old reading within 6.5 uV, the rest
+   thresholds within 0.01 uV and the gains within 0.0002, and each code took
+   152 to 165 s:
+
+   ====  ==================  =============  ==============
+   Code  Largest shift (mV)  Gain           CPU (s)
+   ====  ==================  =============  ==============
+   0     -1.3530 / -1.3474   5.933 / 5.933  291.6 / 165.3
+   15    -1.1260 / -1.1221   6.024 / 6.025  289.9 / 152.7
+   16    -1.1166 / -1.1127   6.024 / 6.025  264.8 / 151.6
+   31    +1.2177 / +1.2125   5.938 / 5.939  267.2 / 155.0
+   ====  ==================  =============  ==============
+
+   A largest step of 4 ns took a third fewer time points again but moved
+   the shifts by up to 18 uV, and 1.5 ns moved them by 3 uV for 23 % more
+   time points than 2 ns. The row reads 0.6028, 1.3474 and 0.5618 mV at tt,
+   slow and fast with 2 ns. Dropping the unread lead conversion would change
+   the first read copy's history and was not done.
+
+4.9 Decision deck step
+   The decision deck's two 160 ns transients ran with their 0.02 ns print
+   step as the largest step, 151 s of CPU at slow on the extraction. Run by
+   hand on the same deck, 0.05 ns read 6.1776 ns against 6.1817 ns in 67 s,
+   0.1 ns 6.1653 ns in 41 s and 0.2 ns 6.1272 ns in 28 s. The deck now takes
+   0.05 ns, 4 ps from the finer reading.
+
+4.10 Port decisions
+   The port trim's decisions are whole-converter runs of about 40 s of CPU
+   each, and the two samples took about 55 minutes each in the clean-clone
+   run of commit 0202611. The procedure is the tester's walk from mid-scale
+   and bisection to 20 uV, but the bisections now start from the bare
+   comparator's step over k = 0.953: the lower bracketing code between
+   +LSB/2, where the walk has decided it, and one step and 0.15 mV beyond,
+   and the higher code within 0.15 mV of the lower one's boundary plus the
+   step. A bracket that misses widens as before. Each run also stops 3 ns
+   after the decision edge instead of a quarter period. On sample 2 at tt
+   (``signoff sim signoff/alder.toml adc_trim --corner tt --samples 2``,
+   schematic, both versions side by side) the port trim kept code 16 in 17
+   decisions against 24, 802 s against 1193 s of wall time, and read:
+
+   ======================  =========  =========
+   Figure                  before     after
+   ======================  =========  =========
+   port_residual_low_mv    -0.3340    -0.3460
+   port_residual_high_mv   0.3574     0.3489
+   port_step_mv            0.6914     0.6949
+   pin_step_mv             0.6620     0.6654
+   port_step_error_pct     0.007      0.010
+   ======================  =========  =========
+
+   The boundaries moved by 12 uV at most, within the 20 uV bisection. On
+   sample 1 the port trim kept code 12 in 30 decisions against 44 (1448 s
+   against 2221 s of wall time), with boundaries of -0.4853 and +0.1979 mV
+   against -0.4863 and +0.1934 mV, a port step of 0.6832 against
+   0.6797 mV and an error of 0.042 against 0.045 %. Its bare comparator
+   kept code 17, five codes from the port's, and the boundary at that code
+   read 3.6199 against 3.6270 mV. The operating point of a port decision
+   needs gmin stepping too, and with noopiter one decision took 39.7 s of
+   CPU against 43.2 s, its plates moving by 3 nV.
+
+4.11 Trim lines through kit buffers
+   The decoder's 62 lines reached the trim switches through sg13g2_buf_1
+   cells, four transistors each, so 248 of the whole converter's 816
+   transistors sat on static lines. Each bank now holds sg13g2_inv_1 cells
+   fed from the decoder's lines of the other polarity (DTHB into TH, DTH
+   into THB), which the decoder gives anyway, and the converter holds 692
+   transistors. One port
+   decision took 37.1 s of CPU against 39.4 s, both run side by side, and
+   its plate differential moved by 1.7 nV.
+
+4.12 Port trim at the end of the run
+   signoff runs a configuration's benches in the order of its rows, the
+   locked rows first, so in the clean-clone run of commit 437fecb the two
+   port trims, the longest single-thread runs, started 16 minutes into the
+   converter's run and sample 1 ended 25 minutes later, with the faults'
+   reruns still to come. The port trim's two rows now sit in
+   signoff/alder_ports.toml with their bench, and make gives that
+   configuration two cores, so both samples start with the run.
 
 5 Comparator layout
 -------------------
