@@ -126,14 +126,18 @@ def main():
     result = trim.trim(ports.decide, input_offset=half_lsb, resolution=PORT_RESOLUTION,
                        step=expected, near=PORT_NEAR)
     low, high = result.bracket
-    if bare.code in result.residuals:
+
+    # The bare code's boundary at the ports is read only where the port trim
+    # bisected that code. Elsewhere it is estimated from the nearer bracketing
+    # code and the port step, because a bisection of its own cost the run
+    # about six whole-converter decisions.
+    measured = bare.code in result.residuals
+    if measured:
         bare_residual = result.residuals[bare.code]
     else:
         nearest = low if abs(bare.code - low) < abs(bare.code - high) else high
-        guess = half_lsb + result.residuals[nearest] + (bare.code - nearest) * expected
-        boundary, _ = trim.trip_point(ports.decide, bare.code, guess, PORT_RESOLUTION,
-                                      PORT_NEAR * abs(bare.code - nearest))
-        bare_residual = boundary - half_lsb
+        port_step = result.residuals[high] - result.residuals[low]
+        bare_residual = result.residuals[nearest] + (bare.code - nearest) * port_step
 
     # Step at the ports and at the comparator's pins
     port_step, pin_step = trim.bracket_steps(result, ports.plates, half_lsb)
@@ -156,7 +160,13 @@ def main():
     print(f"port_residual_low_mv = {result.residuals[low] * 1e3:.4f}")
     print(f"port_residual_high_mv = {result.residuals[high] * 1e3:.4f}")
     print(f"port_offset_mv = {abs(result.residuals[result.code]) * 1e3:.4f}")
-    print(f"bare_code_port_offset_mv = {abs(bare_residual) * 1e3:.4f}")
+    if measured:
+        print(f"bare_code_port_offset_mv = {abs(bare_residual) * 1e3:.4f}")
+    else:
+        print(f"bare_code_port_offset_estimate_mv = {abs(bare_residual) * 1e3:.4f}")
+        print(f"adc_trim: the bare code {bare.code} lies outside the port trim's bracket, so its "
+              "port offset is estimated from the nearer bracketing code and the port step, "
+              "not bisected")
     print(f"port_step_mv = {port_step * 1e3:.4f}")
     print(f"pin_step_mv = {pin_step * 1e3:.4f}")
     print(f"bare_step_mv = {bare_step * 1e3:.4f}")

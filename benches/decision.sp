@@ -77,15 +77,15 @@ set above = "$&above"
 echo "Trip point from the preamp balance: $&tripmv mV"
 
 * The input moves during the second reset phase (80 to 81 ns). A largest
-* step of 0.05 ns reads within 5 ps of 0.02 ns at slow on the extraction, in
-* under half the CPU time (design notes, section 4.9).
+* step of 0.1 ns reads within 17 ps of 0.02 ns at slow on the extraction, in
+* a quarter of the CPU time (design notes, section 4.9).
 alter @vtopn[pwl] = [ 0 $below 81n $below 81.5n $above ]
-tran 0.02n 160n 0 0.05n
+tran 0.02n 160n 0 0.1n
 meas tran rising_s trig v(lck) val=$half fall=2 targ v(comp) val=$half td=100n rise=1
 set rising = "$&rising_s"
 
 alter @vtopn[pwl] = [ 0 $above 81n $above 81.5n $below ]
-tran 0.02n 160n 0 0.05n
+tran 0.02n 160n 0 0.1n
 meas tran falling_s trig v(lck) val=$half fall=2 targ v(comp) val=$half td=100n fall=1
 set falling = "$&falling_s"
 

@@ -658,8 +658,9 @@ and the fix that was taken.
    The decision deck's two 160 ns transients ran with their 0.02 ns print
    step as the largest step, 151 s of CPU at slow on the extraction. Run by
    hand on the same deck, 0.05 ns read 6.1776 ns against 6.1817 ns in 67 s,
-   0.1 ns 6.1653 ns in 41 s and 0.2 ns 6.1272 ns in 28 s. The deck now takes
-   0.05 ns, 4 ps from the finer reading.
+   0.1 ns 6.1653 ns in 41 s and 0.2 ns 6.1272 ns in 28 s. The deck took
+   0.05 ns at first, and then 0.1 ns, 17 ps from the finer reading against
+   the limit of 60 ns, to bring CI under its budget (section 4.5).
 
 4.10 Port decisions
    The port trim's decisions are whole-converter runs of about 40 s of CPU
