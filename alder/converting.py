@@ -21,7 +21,6 @@ BITS            = 10
 LSB             = 2.0 / 2 ** BITS      # V, differential
 TOP_SHARE       = 0.953                # k = Cs / (Cs + Cp), design review V3
 CONVERSIONS     = (991, 31)            # read, in this order
-LEAD            = 31                   # unread conversion ahead of them
 WARM_CYCLES     = 2
 REST_SIGNS      = (1, -1, 1, -1)
 TRACK_CYCLES    = 3
@@ -81,7 +80,7 @@ class Cycle:
     role: str                    # warm, rest, track, real or decide
     probe: float                 # TOPN - TOPP from the rising LCK edge (V)
     late: float                  # from HOLD after the falling edge
-    conversion: int = None       # code of a lead or decide cycle
+    conversion: int = None       # code of a conversion's cycle
     decision: int = None         # 1 for the MSB trial
 
 
@@ -101,11 +100,11 @@ def _conversion_cycles(code, rest, probed=()):
     return cycles
 
 
-def schedule(rest, conversions=CONVERSIONS, lead=LEAD, stride=STRIDE):
+def schedule(rest, conversions=CONVERSIONS, stride=STRIDE):
     """Cycles of one transient around a rest threshold REST (V): warm-up and
-    rest cycles at REST +- PROBE, an unread lead conversion, then STRIDE
-    copies of each read conversion, the signs alternating. Copy k reads
-    decisions k + 1, k + 1 + STRIDE and so on, and ends at the last of them.
+    rest cycles at REST +- PROBE, then STRIDE copies of each read
+    conversion, the signs alternating. Copy k reads decisions k + 1,
+    k + 1 + STRIDE and so on, and ends at the last of them.
 
     A read decision's plates sit at the probe level of its own sign from its
     rising LCK edge to HOLD after its falling edge, and at its residue for the
@@ -113,12 +112,11 @@ def schedule(rest, conversions=CONVERSIONS, lead=LEAD, stride=STRIDE):
     lies near the threshold. Every other decision runs at its residue
     throughout, so the STRIDE - 1 decisions before a read one keep their
     whole history. The decisions after a copy's last read one are left out,
-    because the next conversion's tracking cycles clear the preamp's memory
-    of them (read checks this)."""
+    and no conversion runs ahead of the first copy, because the tracking
+    cycles ahead of each conversion clear the preamp's memory of what came
+    before them (read checks this)."""
     cycles = [Cycle("warm", rest + PROBE, rest + PROBE) for _ in range(WARM_CYCLES)]
     cycles += [Cycle("rest", rest + sign * PROBE, rest + sign * PROBE) for sign in REST_SIGNS]
-    if lead is not None:
-        cycles += _conversion_cycles(lead, rest)
     for copy in range(stride):
         probed = [number for number in range(1, BITS + 1) if (number - 1) % stride == copy]
         for code in conversions:

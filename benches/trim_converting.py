@@ -46,7 +46,7 @@ def main():
     print("Threshold shifts from the comparator netlist above, one transient a trim code "
           f"with a largest step of {converting.MAX_STEP * 1e9:g} ns: "
           f"{converting.WARM_CYCLES} warm-up and {len(converting.REST_SIGNS)} rest cycles, "
-          f"conversion {converting.LEAD} unread, then conversions "
+          "then conversions "
           + " and ".join(str(code) for code in converting.CONVERSIONS)
           + f", each {converting.STRIDE} times with every {converting.STRIDE}th decision read "
           "and each copy cut after its last read decision")

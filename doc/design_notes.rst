@@ -631,7 +631,8 @@ and the fix that was taken.
    came before them: after different earlier copies the threshold at the
    last tracking cycle differed by 1.3 uV at most, and decision 1 by
    0.1 uV. Each read copy now ends at its last read decision, 129 cycles a
-   code, and the bench fails where that tracking threshold spreads by more
+   code (116 once the unread conversion below went), and the bench fails
+   where that tracking threshold spreads by more
    than 0.01 mV over the read conversions. The largest step is 2 ns, which
    halves the time points. At slow (``signoff sim signoff/alder.toml
    trim_converting --corner slow``, extracted, both versions) every
@@ -651,8 +652,11 @@ and the fix that was taken.
    A largest step of 4 ns took a third fewer time points again but moved
    the shifts by up to 18 uV, and 1.5 ns moved them by 3 uV for 23 % more
    time points than 2 ns. The row reads 0.6028, 1.3474 and 0.5618 mV at tt,
-   slow and fast with 2 ns. Dropping the unread lead conversion would change
-   the first read copy's history and was not done.
+   slow and fast with 2 ns. The unread conversion ahead of the first copy
+   is gone too, because its tracking cycles clear the history as well: at
+   slow every per-decision shift, rest threshold, gain and drift read the
+   same to 0.3 uV without it, in 605 s of CPU against 663 s, both run side
+   by side (commit 5069721 and that commit without the conversion).
 
 4.9 Decision deck step
    The decision deck's two 160 ns transients ran with their 0.02 ns print

@@ -93,10 +93,7 @@ def conversions(cycles):
 
 @pytest.mark.parametrize("stride", [1, 2, 3, 5, 10])
 def test_read_copies_end_at_their_last_read_decision(stride):
-    groups = conversions(converting.schedule(REST, stride=stride))
-    lead, copies = groups[0], groups[1:]
-    assert [cycle.decision for cycle in lead[converting.TRACK_CYCLES:]] == list(range(1, 11))
-    assert all(cycle.role in ("track", "real") for cycle in lead)
+    copies = conversions(converting.schedule(REST, stride=stride))
     assert len(copies) == 2 * stride
     for copy in copies:
         read = [cycle.decision for cycle in copy if cycle.role == "decide"]
@@ -119,9 +116,8 @@ def test_read_decision_follows_tracking_and_every_earlier_decision(stride):
 
 
 def test_schedule_length():
-    # 6 warm-up and rest cycles, the whole lead, then copies cut after
-    # decisions 6 to 10
-    assert len(converting.schedule(REST)) == 6 + 13 + 2 * (9 + 10 + 11 + 12 + 13)
+    # 6 warm-up and rest cycles, then copies cut after decisions 6 to 10
+    assert len(converting.schedule(REST)) == 6 + 2 * (9 + 10 + 11 + 12 + 13)
 
 
 EXTRACTED = """* alder_comparator, extracted by Magic
@@ -255,17 +251,10 @@ def test_entry_spread_reads_back():
     cycles = converting.schedule(REST)
     time, lck, vin, vout = synthetic(cycles, PLANTED)
     entries = entry_cycles(cycles)
-    assert len(entries) == 11
+    assert len(entries) == 10
     vout = shift_cycle(time, vout, entries[4], 6e-6)
     reading = converting.read(time, lck, vin, vout, VDD, cycles)
     assert reading.entry == pytest.approx(6e-6, abs=2e-7)
-
-
-def test_unread_lead_is_left_out_of_the_entry_spread():
-    cycles = converting.schedule(REST)
-    time, lck, vin, vout = synthetic(cycles, PLANTED)
-    vout = shift_cycle(time, vout, entry_cycles(cycles)[0], 50e-6)
-    assert converting.read(time, lck, vin, vout, VDD, cycles).entry == pytest.approx(0, abs=2e-7)
 
 
 @pytest.mark.parametrize("first, second", [(6e-6, -6e-6), (-6e-6, 6e-6)])
