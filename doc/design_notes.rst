@@ -522,14 +522,17 @@ and the fix that was taken.
    offset           slow    nominal, 2 samples    425.2        120.7, 78b8a65
    adc              tt      nominal               905.3        see the CI run below
    adc_trim         tt      2 samples             3393.2       2238.8, 6df0321
-   trim_converting  slow    nominal               1143.6       634.5, e352246
+   trim_converting  slow    nominal               1143.6       605.3, b8a0070
    model            tt      2 samples             47.8         26.5, aae1e3e
    noise            tt      nominal               76.9         unchanged
-   decision         slow    nominal               150.8        67, by hand
+   decision         slow    nominal               150.8        41, by hand
    ===============  ======  ====================  ===========  ====================
 
    The adc bench's six-level transient, about 14 CPU-minutes a corner, was
-   left as it is. A first clean-clone CI run with the savings (commit
+   left as it is: with steps of up to 10 ns instead of 5 ns it read the same
+   codes, power and droop at tt, but the top-plate difference against the
+   model moved from 0.0595 to 0.0805 mV, against a limit of 0.33 mV that
+   the fast corner already nears. A first clean-clone CI run with the savings (commit
    437fecb, ``.ci/run`` under ``env -i`` with an empty HOME) took 204.3
    CPU-minutes and 49 min 53 s: alder 181.5, alder_comparator 7.8 and
    alder_crossings 10.5 CPU-minutes, the rest the build and pytest. Of
@@ -538,7 +541,12 @@ and the fix that was taken.
    the 60 model runs 10.7, with the two faults' reruns after them. The same
    ngspice deck run alone took 29.8 s of CPU and 32.1 to 36.3 s with eight
    copies side by side, so a full machine adds about 16 % to every run's
-   CPU time.
+   CPU time. A second run (commit 697762b), with the port trim in a
+   configuration of its own (section 4.12), took 202.5 CPU-minutes and
+   39 min 25 s: alder 142.4, alder_ports 37.8, alder_comparator 7.2 and
+   alder_crossings 10.5. The decision deck's larger step (section 4.9), the
+   port trim's estimate of the bare code's boundary (section 4.10) and the
+   converting bench's shorter schedule (section 4.8) followed it.
 
 4.6 Trim sweep through gmin stepping
    The trim sweep (alder.blocks.trim_sweep, in the offset, model, adc,
@@ -696,7 +704,12 @@ and the fix that was taken.
    against -0.4863 and +0.1934 mV, a port step of 0.6832 against
    0.6797 mV and an error of 0.042 against 0.045 %. Its bare comparator
    kept code 17, five codes from the port's, and the boundary at that code
-   read 3.6199 against 3.6270 mV. The operating point of a port decision
+   read 3.6199 against 3.6270 mV. That boundary cost about six
+   whole-converter decisions of its own, so it is now bisected only where
+   the port trim bisected the bare code anyway, and elsewhere estimated from
+   the nearer bracketing code and the port step
+   (bare_code_port_offset_estimate_mv), 3.6139 mV from the same sample's
+   figures. The operating point of a port decision
    needs gmin stepping too, and with noopiter one decision took 39.7 s of
    CPU against 43.2 s, its plates moving by 3 nV.
 
