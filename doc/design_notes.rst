@@ -719,9 +719,14 @@ and the fix that was taken.
    transistors sat on static lines. Each bank now holds sg13g2_inv_1 cells
    fed from the decoder's lines of the other polarity (DTHB into TH, DTH
    into THB), which the decoder gives anyway, and the converter holds 692
-   transistors. One port
-   decision took 37.1 s of CPU against 39.4 s, both run side by side, and
-   its plate differential moved by 1.7 nV.
+   transistors. One port decision took 37.1 s of CPU against 39.4 s, both
+   run side by side, and its plate differential moved by 1.7 nV. The kit
+   draws mismatch in the order of the deck's devices, and the drivers come
+   ahead of the comparator, so every device after them now draws other
+   values and the port trim's two samples are other parts: in the
+   clean-clone run of commit 697762b sample 1 kept code 13 and left
+   0.3379 mV, and sample 2 kept code 16 and left 0.0152 mV, with step
+   errors of 0.006 and 0.028 %.
 
 4.12 Port trim at the end of the run
    signoff runs a configuration's benches in the order of its rows, the
