@@ -546,7 +546,12 @@ and the fix that was taken.
    39 min 25 s: alder 142.4, alder_ports 37.8, alder_comparator 7.2 and
    alder_crossings 10.5. The decision deck's larger step (section 4.9), the
    port trim's estimate of the bare code's boundary (section 4.10) and the
-   converting bench's shorter schedule (section 4.8) followed it.
+   converting bench's shorter schedule (section 4.8) followed it. The
+   clean-clone run of commit b8a0070 then took 173.3 CPU-minutes and
+   37 min 05 s: alder 129.5 (6 cores, 32 min 28 s), alder_ports 24.1
+   (2 cores, 14 min 41 s), alder_comparator 6.2 and alder_crossings 8.9
+   CPU-minutes (one core each), with every row reading as in the run of
+   697762b but decision_time (6.1601 against 6.1724 ns).
 
 4.6 Trim sweep through gmin stepping
    The trim sweep (alder.blocks.trim_sweep, in the offset, model, adc,

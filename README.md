@@ -31,46 +31,47 @@ instead of the inverted code.
 
 The table gives each row of the specification and the project's own rows
 with its worst figure over corners and samples, from the clean-clone CI run
-of commit 4b5bda0 (`signoff run signoff/alder.toml`, see Building and
-testing). The
-datasheet, section 5, gives every corner. The comparator rows run on the
-drawn comparator's extraction, the whole-ADC rows on the schematic, and the
-SNDR and DNL on the model, whose parameters come from block simulations of
-the same run.
+of commit b8a0070 (`signoff run` of signoff/alder.toml and
+signoff/alder_ports.toml, see Building and testing). The datasheet,
+section 5, gives every corner. The comparator rows run on the drawn
+comparator's extraction, the whole-ADC rows on the schematic, and the SNDR
+and DNL on the model, whose parameters come from block simulations of the
+same run.
 
 | Row                 | Limit                   | Worst figure                                  | Source    |
 |---------------------|-------------------------|-----------------------------------------------|-----------|
 | code_error_typ      | at most 1 LSB, tt       | 0 LSB (six levels exact)                      | schematic |
 | code_error          | at most 2 LSB           | 0 LSB                                         | schematic |
-| power               | at most 100 uW, tt      | 25.27 uW analog, plus 5.46 uW logic           | schematic, routed |
-| offset_trimmed      | at most 1.5 mV          | 0.506 mV (fast, 20 samples a corner)          | extracted |
-| trim_span           | at least 10 mV          | 10.221 mV (slow)                              | extracted |
-| trim_step           | at most 0.7 mV          | 0.6737 mV (fast)                              | extracted |
-| noise               | at most 0.4 mV rms, tt  | 0.080 mV rms, .noise estimate                 | extracted |
-| decision_time       | at most 60 ns, slow     | 4.94 ns                                       | extracted |
-| offset_sigma        | at most 3 mV (stretch)  | 0.948 mV                                      | extracted |
-| sndr                | at least 57 dB          | 60.56 dB (slow, 20 samples a corner)          | model     |
+| power               | at most 100 uW, tt      | 23.57 uW analog, plus 5.46 uW logic           | schematic, routed |
+| offset_trimmed      | at most 1.5 mV          | 0.825 mV (slow, 20 samples a corner)          | extracted |
+| trim_span           | at least 10 mV          | 10.049 mV (fast)                              | extracted |
+| trim_step           | at most 0.7 mV          | 0.6734 mV (slow)                              | extracted |
+| noise               | at most 0.4 mV rms, tt  | 0.076 mV rms, .noise estimate                 | extracted |
+| decision_time       | at most 60 ns, slow     | 6.16 ns                                       | extracted |
+| offset_sigma        | at most 3 mV (stretch)  | 1.153 mV                                      | extracted |
+| sndr                | at least 57 dB          | 60.66 dB (slow, 20 samples a corner)          | model     |
 | dnl                 | at most 0.5 LSB (stretch) | 0.170 LSB                                   | model     |
 | model_agreement     | at most 1 LSB           | 0 LSB                                         | model and schematic |
 | logic_bench, logic_reset | 0                  | 0 failures, 0 unknowns                        | RTL       |
 | route_violations    | 0                       | 0                                             | routed    |
 | setup and hold slack | at least 0 ns          | hold 0.0889 ns at the fast Liberty corner     | routed    |
-| port_trimmed_offset (own) | at most 1.5 mV    | 0.240 mV (2 samples, tt)                      | schematic |
-| trim_step_mismatch (own) | at most 0.7 mV     | 0.6879 mV (60 samples)                        | extracted |
+| port_trimmed_offset (own) | at most 1.5 mV    | 0.338 mV (2 samples, tt)                      | schematic |
+| port_step (own)     | at most 3 %             | 0.028 % (2 samples, tt)                       | schematic |
+| trim_step_mismatch (own) | at most 0.7 mV     | 0.6963 mV (60 samples)                        | extracted |
 | kit_rule_violations (own) | 0                 | 0                                             | layout    |
-| model_top_plate (own) | at most 0.33 mV       | 0.270 mV (fast)                               | model and schematic |
+| trim_converting (own) | at most 0.2 mV        | 1.347 mV (slow), missed                       | extracted |
+| model_top_plate (own) | at most 0.33 mV       | 0.207 mV (fast)                               | model and schematic |
 | model_tracking (own) | at most 0.195 mV       | 0.045 mV (fast)                               | model and schematic |
 | gate_level (own)    | 0                       | 0 failures, 1024 codes                        | routed    |
 
-The table predates the NMOS-sink trim, which replaced the PMOS trim sources
-after that run. Seven items stay open in signoff/pending, and CI prints
-them. The kit's DRC deck misses two of the specification's rules, for which
-the project's own count stands in (kit_deck_rules). The threshold still
-moves by up to 1.35 mV within a conversion at slow against 0.2 mV
+Six items stay open in signoff/pending, and CI prints them. The kit's DRC
+deck misses two of the specification's rules, for which the project's own
+count stands in (kit_deck_rules). The threshold still moves by up to
+1.35 mV within a conversion at slow against 0.2 mV, because the
+preamplifier remembers the previous decision
 (alder:spec:trim_converting), and the trim's span misses 10 mV at one
-crossing of the ranges (alder_crossings:spec:trim_span). CI exceeds its
-budget of 200 CPU-minutes (ci_cpu_budget). The drawn DAC array, the
-Verilog-A view and the split-capacitor array are not built yet.
+crossing of the ranges (alder_crossings:spec:trim_span). The drawn DAC
+array, the Verilog-A view and the split-capacitor array are not built yet.
 
 ## Building and testing
 
@@ -106,28 +107,33 @@ Two commands do all the set-up on a fresh machine.
 | `make check`      | builds everything, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, side by side |
 
 CI runs .ci/run, which installs what it needs and calls `make check`.
-From a clean clone of commit 4b5bda0, under `env -i` with an empty HOME and
-Debian's own python3 first on PATH, it took 27 min 09 s on 8 cores and
-117.7 CPU-minutes (the user time of .ci/run; CI's budget is 200), and every
-configuration ended with SIGNOFF PASS. The configurations ran side by side:
+From a clean clone of commit b8a0070, under `env -i` with an empty HOME and
+Debian's own python3 first on PATH, it took 37 min 05 s on 8 cores and
+173.3 CPU-minutes (the user time of .ci/run; CI's budget is 200). The
+configurations ran side by side on their shares of the cores (`signoff run
+-j`, set by make), alder_comparator and alder_ports ended with SIGNOFF PASS,
+and alder and alder_crossings with SIGNOFF OPEN, each for its one row in
+signoff/pending:
 
-| Configuration    | CPU (user)  | Wall         |
-|------------------|-------------|--------------|
-| alder            | 108.8 min   | 26 min 22 s  |
-| alder_comparator | 2.0 min     | 1 min 48 s   |
-| alder_crossings  | 6.0 min     | 2 min 13 s   |
+| Configuration    | Cores | CPU (user)  | Wall         |
+|------------------|-------|-------------|--------------|
+| alder            | 6     | 129.5 min   | 32 min 28 s  |
+| alder_ports      | 2     | 24.1 min    | 14 min 41 s  |
+| alder_comparator | 1     | 6.2 min     | 8 min 00 s   |
+| alder_crossings  | 1     | 8.9 min     | 10 min 58 s  |
 
-Earlier clean-clone runs took 23 min 56 s and
-106.5 CPU-minutes (commit 98c6bb0), 25 min 20 s and 114.7 CPU-minutes
-(37e7d9f) and 28 min 41 s and 126.9 CPU-minutes (47c253d). Commit 4b5bda0
-moved the offset bench onto the model's trim sweep, one nested DC sweep in
-place of one sweep a code, which changed one figure of the results table:
-trim_step at slow, 0.672 to 0.6721 mV.
+The clean-clone run of commit 0202611, with the NMOS-sink trim,
+had taken 400.5 CPU-minutes and 1 h 28 min. The design notes (section 4.5)
+give each saving with its run, and two runs on the way: 204.3 CPU-minutes
+and 49 min 53 s (commit 437fecb) and 202.5 CPU-minutes and 39 min 25 s
+(commit 697762b). Before the NMOS sinks, runs took 27 min 09 s and
+117.7 CPU-minutes (commit 4b5bda0), 23 min 56 s and 106.5 CPU-minutes
+(98c6bb0), 25 min 20 s and 114.7 CPU-minutes (37e7d9f) and 28 min 41 s and
+126.9 CPU-minutes (47c253d).
 
 The model's bench ran 60 times for the sndr and dnl rows and 60 more under
-the planted DAC fault, each run about 5.4 s of block simulations and 0.6 s
-of model in the CI run of commit 4b5bda0, by the times that the runs print
-(about 12 minutes in all).
+the planted DAC fault, each run about 4.5 s of block simulations and 0.2 s
+of model in the CI run of commit b8a0070, by the times that the runs print.
 
 Runs outside CI are make targets, and their results are kept in the
 datasheet and the design review: `make layout`, `make plots`,
