@@ -615,7 +615,12 @@ and the fix that was taken.
    121 s of CPU against 425 s. On the schematic at tt the kept code went
    from 15 to 16 on a near tie (residuals -0.3223 and +0.3340 mV against
    -0.3267 and +0.3225 mV, before the fix below), and the adc bench's own
-   search keeps 16 instead of 15 there. Two evaluations of the same input
+   search keeps 16 instead of 15 there; the six-level run at tt then read
+   the same codes and 23.572 uW, with the top-plate difference against the
+   model at 0.0595 against 0.0600 mV (clean-clone run of commit b8a0070).
+   Over the 60 samples of that run offset_trimmed reached 0.8249 mV (slow
+   sample 11), against 0.639 mV in the clean-clone run of commit d8a0273,
+   and offset_sigma read 1.1533 mV. Two evaluations of the same input
    with a full 192 ns reset between them read 0.2969 mV at slow on code 16,
    against 0.2031 mV for the one evaluation, so the preamplifier still holds
    about 0.09 mV of the first decision after the converter's own reset
