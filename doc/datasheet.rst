@@ -176,7 +176,8 @@ corner.
    * - RST_N
      - input
      - active low, asynchronous
-     - returns the register to tracking
+     - returns the register to tracking; must be driven low once after
+       power-up, or the register can start in a state that never converts
    * - TRIM[4:0]
      - input
      - static
@@ -340,11 +341,11 @@ DOUT. The first trial's threshold lies at Vd = +LSB/2, because both dummy
 units go to VSS, so the procedure trims at that input. A trim at Vd = 0
 through DOUT would leave about half an LSB of offset.
 
-1. Power the part and wait at least 4 us before the first conversion that
-   counts. The trim's sinks hang on the preamplifier's own bias, which
-   settled in about 0.3 us with the binary trim (design notes, section
-   3.8). A power-up run was not repeated with the sinks, so the 4 us of the
-   PMOS trim is kept.
+1. Power the part, drive RST_N low and release it, then wait at least 4 us
+   before the first conversion that counts. The trim's sinks hang on the
+   preamplifier's own bias, which settled in about 0.3 us with the binary
+   trim (design notes, section 3.8). A power-up run was not repeated with
+   the sinks, so the 4 us of the PMOS trim is kept.
 2. Apply Vd = +0.977 mV.
 3. Starting from the middle codes, step TRIM until DOUT[9] changes. The two
    codes around the change bracket the 511/512 boundary.
@@ -456,8 +457,9 @@ the DAC's measured weights give under the binary search, on the line
 through the first and last transitions. On the 20 samples of each corner
 (``signoff sim signoff/alder.toml model --corner C``, extracted comparator)
 the SNDR was 60.717 to 60.888 dB at tt, 60.562 to 60.825 dB at slow and
-60.676 to 60.876 dB at fast, and the DNL at most 0.170 LSB. The figures
-below show the run of lowest SNDR (``make plot-model``).
+60.676 to 60.876 dB at fast, and the DNL at most 0.170 LSB without the
+comparator's memory (section 10). The figures below show the run of
+lowest SNDR (``make plot-model``).
 
 .. figure:: alder_model_spectrum.png
    :width: 800
@@ -662,9 +664,12 @@ Four more limits hold for the design as built.
 - The comparator's noise is an estimate from .noise, because ngspice has no
   periodic noise analysis and its devices are silent in transient.
 - The SNDR and DNL are the model's. It takes the comparator's input as its
-  small-signal capacitance, leaves out the latch's own offset and the
-  leakage of the off top switches, and treats tracking as first order
-  (section 7).
+  small-signal capacitance, leaves out the latch's own offset, the
+  comparator's memory of the previous decision (alder:spec:trim_converting)
+  and the leakage of the off top switches, and treats tracking as first
+  order (section 7). Its DNL and the finding of no missing code hold only
+  without that memory, and with the drawn comparator a code beside a major
+  carry can be lost or doubled.
 - The code-error and power rows use the schematic comparator, which carries
   no wire loads of its own, because those rows name schematic transistors.
   One whole-converter run with the extracted comparator is recorded in

@@ -50,7 +50,7 @@ same run.
 | decision_time       | at most 60 ns, slow     | 6.16 ns                                       | extracted |
 | offset_sigma        | at most 3 mV (stretch)  | 1.153 mV                                      | extracted |
 | sndr                | at least 57 dB          | 60.66 dB (slow, 20 samples a corner)          | model     |
-| dnl                 | at most 0.5 LSB (stretch) | 0.170 LSB                                   | model     |
+| dnl                 | at most 0.5 LSB (stretch) | 0.170 LSB without the comparator's memory (datasheet, section 10) | model |
 | model_agreement     | at most 1 LSB           | 0 LSB                                         | model and schematic |
 | logic_bench, logic_reset | 0                  | 0 failures, 0 unknowns                        | RTL       |
 | route_violations    | 0                       | 0                                             | routed    |
