@@ -64,11 +64,12 @@ same run.
 | model_tracking (own) | at most 0.195 mV       | 0.045 mV (fast)                               | model and schematic |
 | gate_level (own)    | 0                       | 0 failures, 1024 codes                        | routed    |
 
-Six items stay open in signoff/pending, and CI prints them. The kit's DRC
+Seven items stay open in signoff/pending, and CI prints them. The kit's DRC
 deck misses two of the specification's rules, for which the project's own
-count stands in (kit_deck_rules). The threshold still moves by up to
-1.35 mV within a conversion at slow against 0.2 mV, because the
-preamplifier remembers the previous decision
+count stands in (kit_deck_rules). The clean-clone CI run of commit 3a67da2
+took 289.3 CPU-minutes against a budget of 200 (ci_cpu_budget). The
+threshold still moves by up to 1.35 mV within a conversion at slow against
+0.2 mV, because the preamplifier remembers the previous decision
 (alder:spec:trim_converting), and the trim's span misses 10 mV at one
 crossing of the ranges (alder_crossings:spec:trim_span). The drawn DAC
 array, the Verilog-A view and the split-capacitor array are not built yet.
@@ -121,6 +122,16 @@ signoff/pending:
 | alder_ports      | 2     | 24.1 min    | 14 min 41 s  |
 | alder_comparator | 1     | 6.2 min     | 8 min 00 s   |
 | alder_crossings  | 1     | 8.9 min     | 10 min 58 s  |
+
+The clean-clone run of commit 3a67da2, whose change from b8a0070 is in
+the documents only, ran the same way on a machine that ran the same decks
+about 1.6 times slower. It took 289.3 CPU-minutes and 57 min 48 s: alder
+217.3 (51 min 57 s), alder_ports 41.4 (24 min 53 s), alder_crossings 15.8
+(18 min 45 s) and alder_comparator 8.8 CPU-minutes (10 min 59 s). The
+verdicts were the same, the four planted faults were caught, and every row
+read as in the run of b8a0070 but trim_converting at fast (0.5619 against
+0.5618 mV). That run is past the budget, so ci_cpu_budget stands in
+signoff/pending (design notes, section 4.5).
 
 The clean-clone run of commit 0202611, with the NMOS-sink trim,
 had taken 400.5 CPU-minutes and 1 h 28 min. The design notes (section 4.5)
