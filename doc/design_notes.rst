@@ -552,16 +552,18 @@ and the fix that was taken.
    (2 cores, 14 min 41 s), alder_comparator 6.2 and alder_crossings 8.9
    CPU-minutes (one core each), with every row reading as in the run of
    697762b but decision_time (6.1601 against 6.1724 ns). The clean-clone
-   run of commit 3a67da2, which changes documents only, took 289.3
-   CPU-minutes and 57 min 48 s on a later machine: alder 217.3,
-   alder_ports 41.4, alder_crossings 15.8 and alder_comparator 8.8, 1.4 to
-   1.8 times the figures of b8a0070, with the same verdicts and every row
-   as before but trim_converting at fast (0.5619 against 0.5618 mV). On
-   that machine the model bench at tt on two samples (section 4.6, 26.5 s
-   of CPU at commit aae1e3e) took 42.45 and 42.62 s of CPU, run alone, so
-   the same decks ran about 1.6 times slower there. The budget is counted
-   on the machine that runs CI, so ci_cpu_budget is listed in
-   signoff/pending again.
+   run of commit 3a67da2, whose change from b8a0070 is in the documents
+   only, took 289.3 CPU-minutes and 57 min 48 s on a later machine: alder
+   217.3, alder_ports 41.4, alder_crossings 15.8 and alder_comparator 8.8,
+   1.4 to 1.8 times the figures of b8a0070, with the same verdicts and
+   every row as before but trim_converting at fast (0.5619 against
+   0.5618 mV, extracted). On that machine the model bench at tt on two
+   samples (section 4.6, 26.5 s of CPU at commit aae1e3e) took 42.45 and
+   42.62 s of CPU, run alone (``signoff sim signoff/alder.toml model
+   --corner tt --samples 2 -j 1`` in the clone of that run), so the same
+   decks ran about 1.6 times slower there. The budget is counted on the
+   machine that runs CI, so ci_cpu_budget is listed in signoff/pending
+   again.
 
 4.6 Trim sweep through gmin stepping
    The trim sweep (alder.blocks.trim_sweep, in the offset, model, adc,
