@@ -563,7 +563,11 @@ and the fix that was taken.
    --corner tt --samples 2 -j 1`` in the clone of that run), so the same
    decks ran about 1.6 times slower there. The budget is counted on the
    machine that runs CI, so ci_cpu_budget is listed in signoff/pending
-   again.
+   again. The clean-clone run of commit a2aad86, which adds only these
+   records, took 308.8 CPU-minutes and 1 h 04 min 04 s on the same machine
+   (alder 233.0, alder_ports 42.9, alder_crossings 16.3 and
+   alder_comparator 9.7), with the same verdicts and readings as the run
+   of 3a67da2.
 
 4.6 Trim sweep through gmin stepping
    The trim sweep (alder.blocks.trim_sweep, in the offset, model, adc,

@@ -130,8 +130,10 @@ about 1.6 times slower. It took 289.3 CPU-minutes and 57 min 48 s: alder
 (18 min 45 s) and alder_comparator 8.8 CPU-minutes (10 min 59 s). The
 verdicts were the same, the four planted faults were caught, and every row
 read as in the run of b8a0070 but trim_converting at fast (0.5619 against
-0.5618 mV, extracted). That run is past the budget, so ci_cpu_budget stands in
-signoff/pending (design notes, section 4.5).
+0.5618 mV, extracted). That run is past the budget, so ci_cpu_budget
+stands in signoff/pending (design notes, section 4.5). The run of commit
+a2aad86, which adds only these records, took 308.8 CPU-minutes and
+1 h 04 min 04 s on the same machine, with the same verdicts and readings.
 
 The clean-clone run of commit 0202611, with the NMOS-sink trim,
 had taken 400.5 CPU-minutes and 1 h 28 min. The design notes (section 4.5)
