@@ -569,6 +569,23 @@ and the fix that was taken.
    alder_comparator 9.7), with the same verdicts and readings as the run
    of 3a67da2.
 
+   The CI run of commit 0b5ca4f on the machine that lands commits exited 2
+   after 4094 s. The tail that it printed shows alder_ports passing and the
+   configurations' times, alder 15400.2 s of user time (3685.1 s wall),
+   alder_ports 2879.1, alder_crossings 1106.2 and alder_comparator 611.1,
+   5 to 13 % more than in the run of a2aad86 here; the configuration that
+   failed is not in that tail. Every run's wall time in the run of a2aad86,
+   from the birth of its log to its last write (the time that signoff's
+   time-out counts), left three benches less than a factor of 1.4 below
+   their time-outs: sample_step 103 s against 2 minutes, adc 1462 s
+   against 30 and trim_converting 1147 s against 25. Every other run,
+   the faults' reruns too, stayed at least a factor of 1.6 below. Every
+   bench that a row reads now has a time-out of at least twice its longest
+   run's wall time there: adc 50 minutes, trim_converting 40, sample_step
+   4, offset 7 (its fault's rerun took 187 s), flow 6 (169 s), the port
+   trim 55 (1532 s), and in alder_crossings offset 7 (183 s),
+   clkgen_overlap 3 (70 s) and driver_settle 2 (38 s).
+
 4.6 Trim sweep through gmin stepping
    The trim sweep (alder.blocks.trim_sweep, in the offset, model, adc,
    adc_trim and trim_converting benches) nested 13 inputs inside 32 codes,
