@@ -579,12 +579,18 @@ and the fix that was taken.
    time-out counts), left three benches less than a factor of 1.4 below
    their time-outs: sample_step 103 s against 2 minutes, adc 1462 s
    against 30 and trim_converting 1147 s against 25. Every other run,
-   the faults' reruns too, stayed at least a factor of 1.6 below. Every
-   bench that a row reads now has a time-out of at least twice its longest
-   run's wall time there: adc 50 minutes, trim_converting 40, sample_step
-   4, offset 7 (its fault's rerun took 187 s), flow 6 (169 s), the port
-   trim 55 (1532 s), and in alder_crossings offset 7 (183 s),
-   clkgen_overlap 3 (70 s) and driver_settle 2 (38 s).
+   the faults' reruns too, stayed at least a factor of 1.6 below. The
+   clean-clone run of commit a2e8866, with longer time-outs, exited 0
+   after 342.1 CPU-minutes and 1 h 09 min 29 s (alder 260.2, alder_ports
+   48.1, alder_crossings 17.3 and alder_comparator 9.9), with the same
+   verdicts, the four faults caught and every row as in the run of
+   b8a0070; there the longest sample_step run took 126 s, past the earlier
+   2 minutes. Every bench that a row reads now has a time-out of at least
+   twice its longest run's wall time in either run: adc 55 minutes (1621
+   s), trim_converting 45 (1339 s), sample_step 5 (126 s), noise 4 (97 s),
+   offset 7 (its fault's rerun took 187 s), flow 7 (178 s), the port trim
+   60 (1717 s), and in alder_crossings offset 7 (183 s), clkgen_overlap 3
+   (77 s) and driver_settle 2 (49 s).
 
 4.6 Trim sweep through gmin stepping
    The trim sweep (alder.blocks.trim_sweep, in the offset, model, adc,

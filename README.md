@@ -66,8 +66,8 @@ same run.
 
 Seven items stay open in signoff/pending, and CI prints them. The kit's DRC
 deck misses two of the specification's rules, for which the project's own
-count stands in (kit_deck_rules). The clean-clone CI run of commit 3a67da2
-took 289.3 CPU-minutes against a budget of 200 (ci_cpu_budget). The
+count stands in (kit_deck_rules). The clean-clone CI run of commit a2e8866
+took 342.1 CPU-minutes against a budget of 200 (ci_cpu_budget). The
 threshold still moves by up to 1.35 mV within a conversion at slow against
 0.2 mV, because the preamplifier remembers the previous decision
 (alder:spec:trim_converting), and the trim's span misses 10 mV at one
@@ -134,6 +134,16 @@ read as in the run of b8a0070 but trim_converting at fast (0.5619 against
 stands in signoff/pending (design notes, section 4.5). The run of commit
 a2aad86, which adds only these records, took 308.8 CPU-minutes and
 1 h 04 min 04 s on the same machine, with the same verdicts and readings.
+There the longest sample_step run took 103 s against a time-out of 2
+minutes, and adc and trim_converting ran within a factor of 1.4 of theirs.
+The run of commit a2e8866, with longer time-outs, took 342.1 CPU-minutes
+and 1 h 09 min 29 s: alder 260.2 (1 h 03 min 05 s), alder_ports 48.1
+(28 min 38 s), alder_crossings 17.3 (20 min 36 s) and alder_comparator
+9.9 CPU-minutes (13 min 20 s), with the same verdicts, the four planted
+faults caught and every row as in the run of b8a0070; its longest
+sample_step run took 126 s. Every bench that a row reads now has a
+time-out of at least twice its longest run's wall time in either run
+(design notes, section 4.5).
 
 The clean-clone run of commit 0202611, with the NMOS-sink trim,
 had taken 400.5 CPU-minutes and 1 h 28 min. The design notes (section 4.5)
