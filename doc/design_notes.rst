@@ -590,7 +590,14 @@ and the fix that was taken.
    s), trim_converting 45 (1339 s), sample_step 5 (126 s), noise 4 (97 s),
    offset 7 (its fault's rerun took 187 s), flow 7 (178 s), the port trim
    60 (1717 s), and in alder_crossings offset 7 (183 s), clkgen_overlap 3
-   (77 s) and driver_settle 2 (49 s).
+   (77 s) and driver_settle 2 (49 s). The clean-clone run of commit
+   b150b2f, with those time-outs, exited 0 after 315.3 CPU-minutes and
+   1 h 03 min 26 s (alder 236.7, alder_ports 44.8, alder_crossings 16.9
+   and alder_comparator 10.1), with the same verdicts and faults and every
+   row as in the run of b8a0070 but trim_converting at fast (0.5619
+   against 0.5618 mV, extracted). Its longest run of each bench took at
+   most 0.46 of its time-out but clkgen_overlap's, 90 s against 3
+   minutes, so that bench now has 4.
 
 4.6 Trim sweep through gmin stepping
    The trim sweep (alder.blocks.trim_sweep, in the offset, model, adc,

@@ -66,8 +66,8 @@ same run.
 
 Seven items stay open in signoff/pending, and CI prints them. The kit's DRC
 deck misses two of the specification's rules, for which the project's own
-count stands in (kit_deck_rules). The clean-clone CI run of commit a2e8866
-took 342.1 CPU-minutes against a budget of 200 (ci_cpu_budget). The
+count stands in (kit_deck_rules). The clean-clone CI run of commit b150b2f
+took 315.3 CPU-minutes against a budget of 200 (ci_cpu_budget). The
 threshold still moves by up to 1.35 mV within a conversion at slow against
 0.2 mV, because the preamplifier remembers the previous decision
 (alder:spec:trim_converting), and the trim's span misses 10 mV at one
@@ -143,7 +143,13 @@ and 1 h 09 min 29 s: alder 260.2 (1 h 03 min 05 s), alder_ports 48.1
 faults caught and every row as in the run of b8a0070; its longest
 sample_step run took 126 s. Every bench that a row reads now has a
 time-out of at least twice its longest run's wall time in either run
-(design notes, section 4.5).
+(design notes, section 4.5). With those time-outs the run of commit
+b150b2f took 315.3 CPU-minutes and 1 h 03 min 26 s: alder 236.7
+(56 min 44 s), alder_ports 44.8 (27 min 06 s), alder_crossings 16.9
+(20 min 08 s) and alder_comparator 10.1 (12 min 39 s), with the same
+verdicts and faults, and every row as in the run of b8a0070 but
+trim_converting at fast (0.5619 against 0.5618 mV, extracted). There
+clkgen_overlap's longest run took 90 s of its 3 minutes, so it now has 4.
 
 The clean-clone run of commit 0202611, with the NMOS-sink trim,
 had taken 400.5 CPU-minutes and 1 h 28 min. The design notes (section 4.5)
