@@ -650,8 +650,8 @@ one does.
        notes, section 3.10). The preamplifier remembers the previous
        decision (design review, C1).
    * - ci_cpu_budget
-     - The clean-clone CI run of commit b150b2f took 315.3 CPU-minutes and
-       1 h 03 min 26 s against 200 CPU-minutes, on a machine that ran the
+     - The clean-clone CI run of commit 162760a took 338.6 CPU-minutes and
+       1 h 08 min 42 s against 200 CPU-minutes, on a machine that ran the
        same decks about 1.6 times slower than the one on which the run of
        commit b8a0070 took 173.3 (design notes, section 4.5).
    * - dac_array_drawn

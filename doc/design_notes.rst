@@ -597,7 +597,12 @@ and the fix that was taken.
    row as in the run of b8a0070 but trim_converting at fast (0.5619
    against 0.5618 mV, extracted). Its longest run of each bench took at
    most 0.46 of its time-out but clkgen_overlap's, 90 s against 3
-   minutes, so that bench now has 4.
+   minutes, so that bench now has 4. The clean-clone run of commit
+   162760a, with that change, exited 0 after 338.6 CPU-minutes and
+   1 h 08 min 42 s (alder 256.5, alder_ports 46.8, alder_crossings 18.2
+   and alder_comparator 9.8), with the same verdicts and faults and every
+   row as in the run of b8a0070; its longest run of each bench took at
+   most 0.48 of its time-out (adc, 1591 s against 55 minutes).
 
 4.6 Trim sweep through gmin stepping
    The trim sweep (alder.blocks.trim_sweep, in the offset, model, adc,

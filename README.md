@@ -66,8 +66,8 @@ same run.
 
 Seven items stay open in signoff/pending, and CI prints them. The kit's DRC
 deck misses two of the specification's rules, for which the project's own
-count stands in (kit_deck_rules). The clean-clone CI run of commit b150b2f
-took 315.3 CPU-minutes against a budget of 200 (ci_cpu_budget). The
+count stands in (kit_deck_rules). The clean-clone CI run of commit 162760a
+took 338.6 CPU-minutes against a budget of 200 (ci_cpu_budget). The
 threshold still moves by up to 1.35 mV within a conversion at slow against
 0.2 mV, because the preamplifier remembers the previous decision
 (alder:spec:trim_converting), and the trim's span misses 10 mV at one
@@ -150,6 +150,12 @@ b150b2f took 315.3 CPU-minutes and 1 h 03 min 26 s: alder 236.7
 verdicts and faults, and every row as in the run of b8a0070 but
 trim_converting at fast (0.5619 against 0.5618 mV, extracted). There
 clkgen_overlap's longest run took 90 s of its 3 minutes, so it now has 4.
+The run of commit 162760a, with that change, took 338.6 CPU-minutes and
+1 h 08 min 42 s: alder 256.5 (1 h 01 min 30 s), alder_ports 46.8
+(28 min 14 s), alder_crossings 18.2 (21 min 56 s) and alder_comparator
+9.8 (12 min 00 s), with the same verdicts and faults and every row as in
+the run of b8a0070; its longest run of each bench took at most 0.48 of
+its time-out.
 
 The clean-clone run of commit 0202611, with the NMOS-sink trim,
 had taken 400.5 CPU-minutes and 1 h 28 min. The design notes (section 4.5)
