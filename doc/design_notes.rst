@@ -585,8 +585,8 @@ and the fix that was taken.
    48.1, alder_crossings 17.3 and alder_comparator 9.9), with the same
    verdicts, the four faults caught and every row as in the run of
    b8a0070; there the longest sample_step run took 126 s, past the earlier
-   2 minutes. Every bench that a row reads now has a time-out of at least
-   twice its longest run's wall time in either run: adc 55 minutes (1621
+   2 minutes. Every bench that a row reads was then given a time-out of at
+   least twice its longest run's wall time in either run: adc 55 minutes (1621
    s), trim_converting 45 (1339 s), sample_step 5 (126 s), noise 4 (97 s),
    offset 7 (its fault's rerun took 187 s), flow 7 (178 s), the port trim
    60 (1717 s), and in alder_crossings offset 7 (183 s), clkgen_overlap 3

@@ -135,27 +135,16 @@ stands in signoff/pending (design notes, section 4.5). The run of commit
 a2aad86, which adds only these records, took 308.8 CPU-minutes and
 1 h 04 min 04 s on the same machine, with the same verdicts and readings.
 There the longest sample_step run took 103 s against a time-out of 2
-minutes, and adc and trim_converting ran within a factor of 1.4 of theirs.
-The run of commit a2e8866, with longer time-outs, took 342.1 CPU-minutes
-and 1 h 09 min 29 s: alder 260.2 (1 h 03 min 05 s), alder_ports 48.1
-(28 min 38 s), alder_crossings 17.3 (20 min 36 s) and alder_comparator
-9.9 CPU-minutes (13 min 20 s), with the same verdicts, the four planted
-faults caught and every row as in the run of b8a0070; its longest
-sample_step run took 126 s. Every bench that a row reads now has a
-time-out of at least twice its longest run's wall time in either run
-(design notes, section 4.5). With those time-outs the run of commit
-b150b2f took 315.3 CPU-minutes and 1 h 03 min 26 s: alder 236.7
-(56 min 44 s), alder_ports 44.8 (27 min 06 s), alder_crossings 16.9
-(20 min 08 s) and alder_comparator 10.1 (12 min 39 s), with the same
-verdicts and faults, and every row as in the run of b8a0070 but
-trim_converting at fast (0.5619 against 0.5618 mV, extracted). There
-clkgen_overlap's longest run took 90 s of its 3 minutes, so it now has 4.
-The run of commit 162760a, with that change, took 338.6 CPU-minutes and
-1 h 08 min 42 s: alder 256.5 (1 h 01 min 30 s), alder_ports 46.8
-(28 min 14 s), alder_crossings 18.2 (21 min 56 s) and alder_comparator
-9.8 (12 min 00 s), with the same verdicts and faults and every row as in
-the run of b8a0070; its longest run of each bench took at most 0.48 of
-its time-out.
+minutes, and adc and trim_converting ran within a factor of 1.4 of theirs,
+so every bench that a row reads now has a time-out of at least twice its
+longest run's wall time in the clean-clone runs on that machine (design
+notes, section 4.5). With those time-outs the run of commit 162760a took
+338.6 CPU-minutes and 1 h 08 min 42 s: alder 256.5 (1 h 01 min 30 s),
+alder_ports 46.8 (28 min 14 s), alder_crossings 18.2 (21 min 56 s) and
+alder_comparator 9.8 (12 min 00 s), with the same verdicts, the four
+planted faults caught and every row as in the run of b8a0070, and no run
+above 0.48 of its time-out. The runs of a2e8866 and b150b2f on the way
+took 342.1 and 315.3 CPU-minutes.
 
 The clean-clone run of commit 0202611, with the NMOS-sink trim,
 had taken 400.5 CPU-minutes and 1 h 28 min. The design notes (section 4.5)
